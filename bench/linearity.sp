@@ -1,0 +1,22 @@
+rieka-duty linearity, fast mode at seven temperatures
+.include circuit/rieka_duty.spice
+
+* SUPPLY AND PINS
+vsup vsrc 0 pwl(0 0 20u {vdd})
+rsup vsrc vdd 1
+vspeed fast 0 pwl(0 0 20u {vdd})
+rspeed fast speed 1k
+xdut vdd 0 speed out rieka_duty
+cout out 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) i(vsup)
+foreach celsius -40 -12.5 15 42.5 70 97.5 125
+  option temp=$celsius
+  tran 0.1u 240u
+  wrdata linearity_$celsius.txt v(out) i(vsup)
+end
+.endc
+.end

@@ -1,0 +1,19 @@
+rieka-duty one mismatch sample, fast mode at 27 C
+.include circuit/rieka_duty.spice
+
+* SUPPLY AND PINS
+vsup vsrc 0 pwl(0 0 20u {vdd})
+rsup vsrc vdd 1
+vspeed fast 0 pwl(0 0 20u {vdd})
+rspeed fast speed 1k
+xdut vdd 0 speed out rieka_duty
+cout out 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) i(vsup)
+tran 0.1u 240u
+wrdata mismatch.txt v(out) i(vsup)
+.endc
+.end

@@ -1,0 +1,24 @@
+rieka-duty supply change, fast mode at 3.0 and 3.6 V
+.include circuit/rieka_duty.spice
+
+* SUPPLY AND PINS
+.param supply={vdd*0 + 3.0}
+vsup vsrc 0 pwl(0 0 20u {supply})
+rsup vsrc vdd 1
+vspeed fast 0 pwl(0 0 20u {supply})
+rspeed fast speed 1k
+xdut vdd 0 speed out rieka_duty
+cout out 0 1p
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(out) i(vsup)
+tran 0.1u 240u
+wrdata supply_3v0.txt v(out) i(vsup)
+alterparam supply=3.6
+reset
+tran 0.1u 240u
+wrdata supply_3v6.txt v(out) i(vsup)
+.endc
+.end

@@ -1,0 +1,40 @@
+* estimated wire loads of the unrouted blocks, to VSS
+
+.subckt converter_wires VSS PG PC NC PB RBE COPY EIGHT ONE SA TA SB TB INA INB VBE
+
+* FRONTEND
+* gate lines run the length of the unit array
+xpg     PG VSS cparasitic c=120f
+xpc     PC VSS cparasitic c=150f
+xeight  EIGHT VSS cparasitic c=40f
+xone    ONE VSS cparasitic c=40f
+xcopy   COPY VSS cparasitic c=60f
+xsa     SA VSS cparasitic c=30f
+xsb     SB VSS cparasitic c=30f
+xta     TA VSS cparasitic c=40f
+xtb     TB VSS cparasitic c=40f
+xrbe    RBE VSS cparasitic c=60f
+
+* CHOPPER AND AMPLIFIERS
+xina    INA VSS cparasitic c=20f
+xinb    INB VSS cparasitic c=20f
+xvbe    VBE VSS cparasitic c=20f
+
+* MIRRORS
+xpb     PB VSS cparasitic c=100f
+xnc     NC VSS cparasitic c=80f
+.ends converter_wires
+
+.subckt timing_wires VSS INT CMP PHASE PHASEB STEER STEERB CHOP CHOPB Q QB OUT
+xint    INT VSS cparasitic c=50f
+xcmp    CMP VSS cparasitic c=10f
+xphase  PHASE VSS cparasitic c=30f
+xphaseb PHASEB VSS cparasitic c=30f
+xsteer  STEER VSS cparasitic c=30f
+xsteerb STEERB VSS cparasitic c=30f
+xchop   CHOP VSS cparasitic c=30f
+xchopb  CHOPB VSS cparasitic c=30f
+xq      Q VSS cparasitic c=10f
+xqb     QB VSS cparasitic c=10f
+xout    OUT VSS cparasitic c=20f
+.ends timing_wires

@@ -1,0 +1,150 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import pair  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def square(highs, lows, vdd=3.3, edge=2e-9, step=1e-7, lead=5e-6):
+    """OUT low for `lead`, then periods of the given high and low times, with linear edges."""
+    corners, now, level = [(0.0, 0.0)], lead, 0.0
+    for high, low in zip(highs, lows):
+        corners += [(now, 0.0), (now + edge, vdd), (now + high, vdd), (now + high + edge, 0.0)]
+        now += high + low
+    corners.append((now, 0.0))
+    corner_time, corner_value = zip(*corners)
+    time = np.union1d(np.arange(0, now, step), corner_time)
+    return time, np.interp(time, corner_time, corner_value)
+
+
+def test_pair_of_a_known_duty():
+    time, out = square([12e-6] * 6, [18e-6] * 6)
+    duty, frequency, start, end = pair.pair(time, out, 1.65)
+    assert duty == pytest.approx(0.4, abs=1e-6)
+    assert frequency == pytest.approx(1 / 30e-6, rel=1e-6)
+    assert end - start == pytest.approx(60e-6, rel=1e-6)
+
+
+def test_pair_averages_two_unequal_periods():
+    highs, lows = [10e-6, 14e-6] * 3, [20e-6, 12e-6] * 3
+    time, out = square(highs, lows)
+    duty = pair.pair(time, out, 1.65)[0]
+    assert duty == pytest.approx((10 + 14) / (30 + 26), abs=1e-6)
+
+
+def test_inverted_output_reads_the_complement():
+    time, out = square([12e-6] * 6, [18e-6] * 6)
+    duty = pair.pair(time, 3.3 - out, 1.65)[0]
+    assert duty == pytest.approx(0.6, abs=1e-6)
+
+
+def test_too_few_edges_fail():
+    time, out = square([12e-6] * 3, [18e-6] * 3)
+    with pytest.raises(pair.Unreadable):
+        pair.pair(time, out, 1.65)
+
+
+def test_flat_output_fails():
+    time = np.linspace(0, 1e-4, 1000)
+    with pytest.raises(pair.Unreadable):
+        pair.pair(time, np.full_like(time, 3.3), 1.65)
+
+
+def test_fit_finds_a_planted_deviation_in_both_orders():
+    temperatures = [-40, -12.5, 15, 42.5, 70, 97.5, 125]
+    for bent in (1, 5):
+        duties = [0.43 + 0.0025 * (temp - 27) for temp in temperatures]
+        duties[bent] += 0.0025 * 1.4
+        slope, offset, deviation = pair.fit(temperatures, duties)
+        assert slope == pytest.approx(0.0025, rel=0.02)
+        # the fitted line moves towards the bent point, so the deviation is a known share of 1.4 C
+        residual = np.array(duties) - (offset + slope * np.array(temperatures))
+        assert deviation == pytest.approx(np.max(np.abs(residual)) / slope)
+        assert 0.9 < deviation < 1.4
+
+
+def test_fit_of_a_falling_line_keeps_its_sign():
+    slope, offset, deviation = pair.fit([0, 50, 100], [0.6, 0.5, 0.4])
+    assert slope == pytest.approx(-0.002)
+    assert deviation == pytest.approx(0, abs=1e-9)
+
+
+def test_line_reads_reading_inc(tmp_path):
+    inc = tmp_path / "reading.inc"
+    inc.write_text("* test\n.param line_slope=2.5e-3 line_offset=3.6e-1 duty_nominal=4.275e-1\n")
+    slope, offset, nominal = pair.line(inc)
+    assert (slope, offset, nominal) == (2.5e-3, 0.36, 0.4275)
+    assert pair.reading(nominal, slope, offset) == pytest.approx(27)
+
+
+def test_line_without_a_parameter_fails(tmp_path):
+    inc = tmp_path / "reading.inc"
+    inc.write_text(".param line_slope=2.5e-3 line_offset=3.6e-1\n")
+    with pytest.raises(pair.Unreadable):
+        pair.line(inc)
+
+
+def test_mean_between_a_step():
+    time = np.array([0, 1, 1, 3.0])
+    value = np.array([1, 1, 3, 3.0])
+    assert pair.mean_between(time, value, 0, 2) == pytest.approx(2.0)
+    assert pair.mean_between(time, value, 2, 3) == pytest.approx(3.0)
+
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(pair.Unreadable):
+        pair.load(tmp_path / "absent.txt")
+    bad = tmp_path / "bad.txt"
+    bad.write_text("time v(out)\n" + "0 1\n" * 20 + "1e-6 nonsense\n")
+    with pytest.raises(pair.Unreadable):
+        pair.load(bad)
+    repeated = tmp_path / "repeated.txt"
+    repeated.write_text("time out time i(vsup)\n" + "0 1 0 2\n" * 20)
+    with pytest.raises(pair.Unreadable):
+        pair.load(repeated)
+    headless = tmp_path / "headless.txt"
+    headless.write_text("0 1\n" * 20)
+    with pytest.raises(pair.Unreadable):
+        pair.load(headless)
+
+
+def test_ngspice_waveform_of_a_known_duty(tmp_path):
+    deck = (CASES / "known_duty.sp").read_text()
+    (tmp_path / "known_duty.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "known_duty.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
+    table = pair.load(tmp_path / "typical.txt")
+    duty, frequency = pair.pair(table["time"], table["v(out)"], 1.65)[:2]
+    assert duty == pytest.approx(0.35, abs=2e-4)
+    assert frequency == pytest.approx(25e3, rel=1e-4)
+    supply = -pair.mean_between(table["time"], table["i(vsup)"], 0, 200e-6)
+    assert supply == pytest.approx(3.3 / 100e3, rel=1e-3)
+
+
+def test_first_edge_after_the_supply(tmp_path):
+    time = np.linspace(0, 1e-3, 10001)
+    supply = np.clip(time / 100e-6 * 3.3, 0, 3.3)
+    out = np.where(time < 400e-6, supply, 0.0)
+    lines = ["time v(out) v(vdd)"] + [f"{t:.9e} {o:.6e} {s:.6e}" for t, o, s in zip(time, out, supply)]
+    (tmp_path / "startup_fast.txt").write_text("\n".join(lines) + "\n")
+    delay = pair.first_edge(tmp_path, "startup_fast", 3.3, 3.0)
+    assert delay == pytest.approx(400e-6 - 3.0 / 3.3 * 100e-6, abs=2e-7)
+
+
+def test_pairs_after_a_speed_change(tmp_path):
+    # fast periods, then SPEED falls in a low phase; the first period after it is stretched
+    highs = [12e-6] * 4 + [40e-6] + [96e-6] * 7
+    lows = [18e-6] * 4 + [144e-6] * 8
+    time, out = square(highs, lows)
+    change = 5e-6 + 4 * 30e-6 - 10e-6
+    speed = np.where(time < change, 3.3, 0.0)
+    lines = ["time v(out) v(speed)"] + [f"{t:.9e} {o:.6e} {s:.6e}" for t, o, s in zip(time, out, speed)]
+    (tmp_path / "speedchange.txt").write_text("\n".join(lines) + "\n")
+    named = dict(pair.after_change(tmp_path, 3.3))
+    assert named["second_pair"] == pytest.approx(0, abs=1e-6)
+    assert named["first_pair"] == pytest.approx((40 + 96) / (184 + 240) - 0.4, abs=1e-6)

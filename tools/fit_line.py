@@ -1,0 +1,38 @@
+"""Writes circuit/reading.inc: the reading line fitted at typical in fast mode, and the nominal duty at 27 C."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pair  # noqa: E402
+
+TEMPERATURES = [-40, -12.5, 15, 42.5, 70, 97.5, 125]
+
+
+def write(linearity_folder, transfer_folder, vdd, target):
+    duties = [pair.duty_of(linearity_folder, f"linearity_{temp:g}", vdd)[0] for temp in TEMPERATURES]
+    slope, offset, deviation = pair.fit(TEMPERATURES, duties)
+    nominal = pair.duty_of(transfer_folder, "transfer_27", vdd)[0]
+    Path(target).write_text(
+        "* written by tools/fit_line.py (make line) from the linearity and transfer benches at tt, fast mode\n"
+        f"* seven-point fit, largest deviation {deviation:.3f} C\n"
+        f".param line_slope={slope:.8e} line_offset={offset:.8e} duty_nominal={nominal:.8e}\n")
+    return slope, offset, nominal, deviation
+
+
+def main(argv):
+    if len(argv) != 5:
+        print("usage: fit_line.py LINEARITY_RUN TRANSFER_RUN VDD TARGET", file=sys.stderr)
+        return 2
+    try:
+        slope, offset, nominal, deviation = write(argv[1], argv[2], float(argv[3]), argv[4])
+    except pair.Unreadable as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"line_slope = {slope:.6g} per C, line_offset = {offset:.6g}, duty_nominal = {nominal:.6g}, "
+          f"deviation = {deviation:.3f} C, written to {argv[4]}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

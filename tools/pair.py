@@ -1,0 +1,214 @@
+"""Pair-averaged duty cycle, frequency and reading from the waveforms that the benches write."""
+
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+LINE = ROOT / "circuit" / "reading.inc"
+
+# a reading starts no earlier than this rising edge of OUT
+FIRST_PAIR_EDGE = 3
+
+
+class Unreadable(Exception):
+    pass
+
+
+def load(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.is_file():
+        raise Unreadable(f"{path.name} was not written")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise Unreadable(f"{path.name} has no header line starting with time")
+    if len(set(names)) != len(names):
+        raise Unreadable(f"{path.name} repeats a column name; write it with wr_singlescale")
+    try:
+        table = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise Unreadable(f"{path.name}: {error}") from None
+    if table.ndim != 2 or table.shape[1] != len(names) or len(table) < 10:
+        raise Unreadable(f"{path.name} has {len(table)} rows that do not fit its {len(names)} columns")
+    return {name: table[:, index] for index, name in enumerate(names)}
+
+
+def crossings(time, value, level, rising):
+    """Times at which value crosses level in one direction, linearly interpolated."""
+    above = value > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    share = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def pair(time, out, level, first=FIRST_PAIR_EDGE):
+    """The last complete pair of periods that starts at a rising edge of OUT, from edge `first` on.
+
+    Returns (duty, frequency in Hz, start, end).
+    """
+    rises = crossings(time, out, level, True)
+    falls = crossings(time, out, level, False)
+    if len(rises) < first + 2:
+        raise Unreadable(f"OUT rose {len(rises)} times, and a pair from rising edge {first} needs {first + 2}")
+    start, middle, end = rises[-3], rises[-2], rises[-1]
+    high = [fall - rise for rise, stop in ((start, middle), (middle, end))
+            for fall in falls[(falls > rise) & (falls < stop)]]
+    if len(high) != 2:
+        raise Unreadable(f"the pair from {start:.4g} s to {end:.4g} s holds {len(high)} falling edges, not 2")
+    return sum(high) / (end - start), 2 / (end - start), start, end
+
+
+def mean_between(time, value, start, end):
+    """Time average of value from start to end (trapezoids)."""
+    keep = (time >= start) & (time <= end)
+    span_time = np.concatenate(([start], time[keep], [end]))
+    span_value = np.concatenate((np.interp([start], time, value), value[keep], np.interp([end], time, value)))
+    return np.trapezoid(span_value, span_time) / (end - start)
+
+
+def line(path=LINE):
+    """slope (per C), offset (duty at 0 C) and the nominal duty at 27 C from reading.inc."""
+    found = dict(re.findall(r"(\w+)\s*=\s*([-+0-9.eE]+)", Path(path).read_text()))
+    try:
+        return float(found["line_slope"]), float(found["line_offset"]), float(found["duty_nominal"])
+    except KeyError as missing:
+        raise Unreadable(f"{Path(path).name} has no {missing.args[0]}") from None
+
+
+def reading(duty, slope, offset):
+    return (duty - offset) / slope
+
+
+def fit(temperatures, duties):
+    """Least-squares line through (temperature, duty): slope, offset and the largest deviation in C."""
+    temperatures, duties = np.asarray(temperatures, float), np.asarray(duties, float)
+    if len(temperatures) < 3 or len(temperatures) != len(duties):
+        raise Unreadable("a line needs three points or more")
+    slope, offset = np.polyfit(temperatures, duties, 1)
+    deviation = np.max(np.abs(duties - (offset + slope * temperatures))) / abs(slope)
+    return slope, offset, deviation
+
+
+def name_of(temperature):
+    """A figure-safe name for a temperature: -12.5 becomes m12p5."""
+    return f"{temperature:g}".replace("-", "m").replace(".", "p")
+
+
+def duty_of(folder, stem, vdd):
+    table = load(Path(folder) / f"{stem}.txt")
+    return pair(table["time"], table["v(out)"], vdd / 2)
+
+
+def supply_of(folder, stem, vdd):
+    table = load(Path(folder) / f"{stem}.txt")
+    duty, frequency, start, end = pair(table["time"], table["v(out)"], vdd / 2)
+    return -mean_between(table["time"], table["i(vsup)"], start, end)
+
+
+def first_edge(folder, stem, vdd, after):
+    """Time from the supply reaching `after` volts to the first falling edge of OUT."""
+    table = load(Path(folder) / f"{stem}.txt")
+    time, supply = table["time"], table["v(vdd)"]
+    reached = crossings(time, supply, after, True)
+    if not len(reached):
+        raise Unreadable(f"the supply never reached {after} V")
+    falls = crossings(time, table["v(out)"], vdd / 2, False)
+    falls = falls[falls > reached[0]]
+    if not len(falls):
+        raise Unreadable("OUT never fell after the supply came up")
+    return falls[0] - reached[0]
+
+
+def after_change(folder, vdd, stem="speedchange"):
+    """Duties of the pairs that start at the first and the second rising edge of OUT after SPEED fell,
+    each less the duty of a later, settled pair (from the fourth rising edge)."""
+    table = load(Path(folder) / f"{stem}.txt")
+    time, out = table["time"], table["v(out)"]
+    changed = crossings(time, table["v(speed)"], vdd / 2, False)
+    if len(changed) != 1:
+        raise Unreadable(f"SPEED fell {len(changed)} times, not once")
+    rises = crossings(time, out, vdd / 2, True)
+    rises = rises[rises > changed[0]]
+    falls = crossings(time, out, vdd / 2, False)
+    if len(rises) < 6:
+        raise Unreadable(f"OUT rose {len(rises)} times after the change, and the settled pair needs 6")
+
+    def duty(first):
+        start, end = rises[first], rises[first + 2]
+        high = falls[(falls > start) & (falls < end)]
+        if len(high) != 2:
+            raise Unreadable(f"the pair from rising edge {first} after the change holds {len(high)} falling edges")
+        return (high[0] - start + high[1] - rises[first + 1]) / (end - start)
+
+    settled = duty(3)
+    return [("first_pair", duty(0) - settled), ("second_pair", duty(1) - settled)]
+
+
+def figures(bench, folder, vdd):
+    """The figures of one bench run, as (name, value) pairs."""
+    if bench in ("speed", "supply", "mismatch", "typical", "speedchange"):
+        slope, offset, nominal = line()
+    if bench == "transfer":
+        runs = [duty_of(folder, f"transfer_{name}", vdd)[:2] for name in ("m40", "27", "125")]
+        (cold, cold_hz), (room, room_hz), (hot, hot_hz) = runs
+        # f = M(1-M)(I1+I2)/(C dV), so f/(M(1-M)) follows the total current I1+I2
+        total = [frequency / (duty * (1 - duty)) for duty, frequency in runs]
+        return [("duty_cold", cold), ("duty_room", room), ("duty_hot", hot), ("span", hot - cold),
+                ("supply_ua", supply_of(folder, "transfer_27", vdd) * 1e6),
+                ("khz_cold", cold_hz / 1e3), ("khz_room", room_hz / 1e3), ("khz_hot", hot_hz / 1e3),
+                ("total_change_pct", (max(total) - min(total)) / total[1] * 100)]
+    if bench == "linearity":
+        temperatures = [-40, -12.5, 15, 42.5, 70, 97.5, 125]
+        duties = [duty_of(folder, f"linearity_{temp:g}", vdd)[0] for temp in temperatures]
+        fitted_slope, fitted_offset, deviation = fit(temperatures, duties)
+        named = [(f"duty_{name_of(temp)}", duty) for temp, duty in zip(temperatures, duties)]
+        return named + [("deviation_c", deviation), ("slope", fitted_slope), ("offset", fitted_offset)]
+    if bench == "speed":
+        fast, fast_hz = duty_of(folder, "speed_fast", vdd)[:2]
+        slow, slow_hz = duty_of(folder, "speed_slow", vdd)[:2]
+        return [("fast_khz", fast_hz / 1e3), ("slow_khz", slow_hz / 1e3),
+                ("difference_c", reading(slow, slope, offset) - reading(fast, slope, offset))]
+    if bench == "supply":
+        low = duty_of(folder, "supply_3v0", 3.0)[0]
+        high = duty_of(folder, "supply_3v6", 3.6)[0]
+        return [("change_c", reading(high, slope, offset) - reading(low, slope, offset))]
+    if bench == "startup":
+        return [(f"{speed}_ms", first_edge(folder, f"startup_{speed}", vdd, 3.0) * 1e3) for speed in ("fast", "slow")]
+    if bench == "mismatch":
+        duty = duty_of(folder, "mismatch", vdd)[0]
+        return [("duty", duty), ("error_c", reading(duty, slope, offset) - reading(nominal, slope, offset))]
+    if bench == "speedchange":
+        return [(f"{name}_c", difference / slope) for name, difference in after_change(folder, vdd)]
+    if bench == "typical":
+        duty, frequency = duty_of(folder, "typical", vdd)[:2]
+        return [("duty", duty), ("reading_c", reading(duty, slope, offset)), ("frequency_khz", frequency / 1e3)]
+    raise Unreadable(f"no bench named {bench}")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: pair.py BENCH (in the run folder, with SIGNOFF_VDD set)", file=sys.stderr)
+        return 2
+    import os
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        results = figures(argv[1], os.environ.get("SIGNOFF_DIR", "."), vdd)
+    except (Unreadable, KeyError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in results:
+        if not math.isfinite(value):
+            print(f"error: {name} is {value}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
