@@ -33,9 +33,8 @@ typical: netlist
 
 # READING LINE
 line: netlist
-	signoff sim $(CONFIG) linearity transfer --corner tt
-	$(PYTHON) tools/fit_line.py $(SIM).linearity+transfer/spec/linearity/tt \
-	  $(SIM).linearity+transfer/spec/transfer/tt 3.3 circuit/reading.inc
+	signoff sim $(CONFIG) line --corner tt --at temp=-40,-12.5,15,27,42.5,70,97.5,125
+	$(PYTHON) tools/fit_line.py $(SIM).line/spec/line 3.3 circuit/reading.inc
 
 # LONG RUNS
 sweep: netlist

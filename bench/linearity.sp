@@ -10,13 +10,16 @@ xdut vdd 0 speed out rieka_duty
 cout out 0 1p
 
 .control
+* The npn13G2 and latch models fail to converge on long steps across start-up and comparator
+* decisions; a truncation tolerance of 1 keeps the steps short there.
+option trtol=1
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vsup)
 foreach celsius -40 -12.5 15 42.5 70 97.5 125
   option temp=$celsius
-  tran 0.1u 240u
-  wrdata linearity_$celsius.txt v(out) i(vsup)
+  tran 0.1u 360u
+  wrdata linearity_{$celsius}.txt v(out) i(vsup)
 end
 .endc
 .end

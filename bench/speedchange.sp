@@ -11,6 +11,9 @@ xdut vdd 0 speed out rieka_duty
 cout out 0 1p
 
 .control
+* The npn13G2 and latch models fail to converge on long steps across start-up and comparator
+* decisions; a truncation tolerance of 1 keeps the steps short there.
+option trtol=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(speed)
@@ -19,7 +22,7 @@ meas tran lastfall when v(out)={vdd/2} fall=last
 let change = lastfall + 1u
 alterparam switchtime = $&change
 reset
-tran 0.2u 2.0m
+tran 0.1u 1.75m
 wrdata speedchange.txt v(out) v(speed)
 .endc
 .end

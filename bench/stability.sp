@@ -1,16 +1,10 @@
 Loop gain of the PTAT and I_BE converter loops, both chopper states
-.param wptat=18u wvbe=86u
+.include circuit/rieka_duty.spice
 
 * CORE UNDER TEST
+* The converters of the macro, with each gate line opened between its amplifier and its load
 vdd vdd 0 pwl(0 0 20u {vdd})
-xbias   vdd 0 pc nc iba ibb ibc ibd pg bias
-xfront  vdd 0 pg pc eight one copy sa ta sb tb rbe frontend
-xchop   vdd 0 steer steerb chop chopb eight one sa ta sb tb ina inb vbe chopper
-xptat   vdd 0 ina inb pgdrive chop chopb iba cma amplifier
-xvbe    vdd 0 rbe vbe pbdrive vdd 0 ibb cmb amplifier
-xmirror vdd 0 pb rbe copy pc nc phase phaseb ibd int mirrors
-xcma cma pgdrive cap_cmim w={wptat} l={wptat} m=1
-xcmb cmb pbdrive cap_cmim w={wvbe} l={wvbe} m=1
+xconv vdd 0 pgdrive pg pbdrive pb steer steerb chop chopb phase phaseb int ibc cma cmb converters
 
 * NEIGHBOURS
 xcomparator ibc ibc vdd vdd sg13_hv_pmos w=4u l=8u ng=1 m=1
@@ -51,6 +45,8 @@ vholdbg holdbg 0 0
 option gshunt=1e-12
 
 * START-UP
+* A truncation tolerance of 1 keeps the npn13G2 out of a stall near zero current at -40 C.
+option trtol=1
 tran 100n 100u 0 100n
 set startup = $curplot
 setplot const
@@ -129,14 +125,14 @@ while state >= 0
   set result = $curplot
 
   setplot const
-  if ({$result}.cross_pg < 0) | ({$result}.cross_pb < 0) | (finished < 99.9e-6)
+  let cross_pg = {$result}.cross_pg
+  let cross_pb = {$result}.cross_pb
+  let margin_pg = 180 + {$result}.lag_pg
+  let margin_pb = 180 + {$result}.lag_pb
+  if (cross_pg < 0) | (cross_pb < 0) | (finished < 99.9e-6)
     echo "error: a loop gain does not cross 0 dB in chopper state $&state"
     let ptat_worst = 2000
   else
-    let margin_pg = 180 + {$result}.lag_pg
-    let margin_pb = 180 + {$result}.lag_pb
-    let cross_pg = {$result}.cross_pg
-    let cross_pb = {$result}.cross_pb
     echo "state $&state: PTAT crosses at $&cross_pg Hz with $&margin_pg deg, I_BE at $&cross_pb Hz with $&margin_pb deg"
     if margin_pg < ptat_worst
       let ptat_worst = margin_pg

@@ -11,14 +11,19 @@ xdut vdd 0 speed out rieka_duty
 cout out 0 1p
 
 .control
+* The npn13G2 and latch models fail to converge on long steps across start-up and comparator
+* decisions; a truncation tolerance of 1 keeps the steps short there.
+option trtol=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(vdd)
-tran 0.2u 1.2m
+tran 0.1u 0.3m
 wrdata startup_fast.txt v(out) v(vdd)
 alterparam speedlevel=0
 reset
-tran 0.2u 1.2m
+* the slow run ends at its first falling edge of OUT
+stop when v(vdd) > 3.0 when v(out) < 1.0
+tran 0.1u 1.2m
 wrdata startup_slow.txt v(out) v(vdd)
 .endc
 .end

@@ -11,14 +11,17 @@ xdut vdd 0 speed out rieka_duty
 cout out 0 1p
 
 .control
+* The npn13G2 and latch models fail to converge on long steps across start-up and comparator
+* decisions; a truncation tolerance of 1 keeps the steps short there.
+option trtol=1
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vsup)
-tran 0.1u 240u
+tran 0.1u 360u
 wrdata supply_3v0.txt v(out) i(vsup)
 alterparam supply=3.6
 reset
-tran 0.1u 240u
+tran 0.1u 360u
 wrdata supply_3v6.txt v(out) i(vsup)
 .endc
 .end

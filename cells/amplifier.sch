@@ -21,7 +21,7 @@ C {lab_pin.sym} 640 70 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 600 100 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 640 130 0 1 {name=l11 lab=F1}
 C {lab_pin.sym} 640 100 0 1 {name=l12 lab=TAIL}
-T {input pair, own well} 650 40 0 0 0.2 0.2 {}
+T {input pair, own well, low gm} 650 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 880 100 0 0 {name=M2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 70 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 860 100 0 0 {name=l14 lab=INN}
@@ -38,101 +38,108 @@ C {lab_pin.sym} 1420 70 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1380 100 0 0 {name=l22 lab=IBIAS}
 C {lab_pin.sym} 1420 130 0 1 {name=l23 lab=P2}
 C {lab_pin.sym} 1420 100 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 320 0 0 {name=MPC1 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 320 0 0 {name=MPC1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 290 0 1 {name=l25 lab=P1}
 C {lab_pin.sym} 80 320 0 0 {name=l26 lab=VCP}
 C {lab_pin.sym} 120 350 0 1 {name=l27 lab=X1}
 C {lab_pin.sym} 120 320 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 320 0 0 {name=MPC2 l=1u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 320 0 0 {name=MPC2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 290 0 1 {name=l29 lab=P2}
 C {lab_pin.sym} 340 320 0 0 {name=l30 lab=VCP}
 C {lab_pin.sym} 380 350 0 1 {name=l31 lab=X2}
 C {lab_pin.sym} 380 320 0 1 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 320 0 0 {name=MNC1 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 320 0 0 {name=MNC1 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 290 0 1 {name=l33 lab=X1}
 C {lab_pin.sym} 600 320 0 0 {name=l34 lab=VCN}
 C {lab_pin.sym} 640 350 0 1 {name=l35 lab=F1}
 C {lab_pin.sym} 640 320 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 320 0 0 {name=MNC2 l=1u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 320 0 0 {name=MNC2 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 290 0 1 {name=l37 lab=X2}
 C {lab_pin.sym} 860 320 0 0 {name=l38 lab=VCN}
 C {lab_pin.sym} 900 350 0 1 {name=l39 lab=F2}
 C {lab_pin.sym} 900 320 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 320 0 0 {name=MM1 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 320 0 0 {name=MM1 l=8u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 290 0 1 {name=l41 lab=F1}
 C {lab_pin.sym} 1120 320 0 0 {name=l42 lab=G}
 C {lab_pin.sym} 1160 350 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1160 320 0 1 {name=l44 lab=VSS}
 T {output mirror} 1170 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 320 0 0 {name=MM2 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 320 0 0 {name=MM2 l=8u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 290 0 1 {name=l45 lab=F2}
 C {lab_pin.sym} 1380 320 0 0 {name=l46 lab=G}
 C {lab_pin.sym} 1420 350 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1420 320 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 540 0 0 {name=MW1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 540 0 0 {name=MW1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 510 0 1 {name=l49 lab=G}
 C {lab_pin.sym} 80 540 0 0 {name=l50 lab=CHOP}
 C {lab_pin.sym} 120 570 0 1 {name=l51 lab=X2}
 C {lab_pin.sym} 120 540 0 1 {name=l52 lab=VSS}
-T {output chopper} 130 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 540 0 0 {name=MW2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output chopper swaps diode and output} 130 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 540 0 0 {name=MW2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 510 0 1 {name=l53 lab=Y}
 C {lab_pin.sym} 340 540 0 0 {name=l54 lab=CHOP}
 C {lab_pin.sym} 380 570 0 1 {name=l55 lab=X1}
 C {lab_pin.sym} 380 540 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 540 0 0 {name=MW3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 540 0 0 {name=MW3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 510 0 1 {name=l57 lab=G}
 C {lab_pin.sym} 600 540 0 0 {name=l58 lab=CHOPB}
 C {lab_pin.sym} 640 570 0 1 {name=l59 lab=X1}
 C {lab_pin.sym} 640 540 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 540 0 0 {name=MW4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 540 0 0 {name=MW4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 510 0 1 {name=l61 lab=Y}
 C {lab_pin.sym} 860 540 0 0 {name=l62 lab=CHOPB}
 C {lab_pin.sym} 900 570 0 1 {name=l63 lab=X2}
 C {lab_pin.sym} 900 540 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1140 540 0 0 {name=RZ w=1u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 540 0 0 {name=RZ w=1u l=460u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 510 0 1 {name=l65 lab=Y}
 C {lab_pin.sym} 1140 570 0 1 {name=l66 lab=CMIL}
-T {nulling resistor} 1170 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 760 0 0 {name=MO l=2u w=20u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {nulling resistor, about 120 k} 1170 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 760 0 0 {name=MO l=2u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 730 0 1 {name=l67 lab=OUT}
 C {lab_pin.sym} 80 760 0 0 {name=l68 lab=Y}
 C {lab_pin.sym} 120 790 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 120 760 0 1 {name=l70 lab=VSS}
-T {second stage} 130 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 760 0 0 {name=MOL l=8u w=26u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {second stage, weak inversion} 130 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 760 0 0 {name=MOL l=8u w=28u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 730 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 340 760 0 0 {name=l72 lab=IBIAS}
 C {lab_pin.sym} 380 790 0 1 {name=l73 lab=OUT}
 C {lab_pin.sym} 380 760 0 1 {name=l74 lab=VDD}
-T {6x load} 390 700 0 0 0.2 0.2 {}
+T {load, 7 x IBIAS} 390 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 760 0 0 {name=MVN l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 730 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 600 760 0 0 {name=l76 lab=IBIAS}
 C {lab_pin.sym} 640 790 0 1 {name=l77 lab=VCN}
 C {lab_pin.sym} 640 760 0 1 {name=l78 lab=VDD}
 T {cascode biases} 650 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 760 0 0 {name=MDN l=70u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 760 0 0 {name=MDN l=2u w=64u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 730 0 1 {name=l79 lab=VCN}
 C {lab_pin.sym} 860 760 0 0 {name=l80 lab=VCN}
-C {lab_pin.sym} 900 790 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 900 790 0 1 {name=l81 lab=M}
 C {lab_pin.sym} 900 760 0 1 {name=l82 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 760 0 0 {name=MVP l=70u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1160 730 0 1 {name=l83 lab=VCP}
-C {lab_pin.sym} 1120 760 0 0 {name=l84 lab=VCN}
+T {16 x the cascode density} 910 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 760 0 0 {name=MDM l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1160 730 0 1 {name=l83 lab=M}
+C {lab_pin.sym} 1120 760 0 0 {name=l84 lab=M}
 C {lab_pin.sym} 1160 790 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 1160 760 0 1 {name=l86 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 760 0 0 {name=MDP l=28u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 730 0 1 {name=l87 lab=VDD}
-C {lab_pin.sym} 1380 760 0 0 {name=l88 lab=VCP}
-C {lab_pin.sym} 1420 790 0 1 {name=l89 lab=VCP}
-C {lab_pin.sym} 1420 760 0 1 {name=l90 lab=VDD}
-C {iopin.sym} -200 -600 0 0 {name=p91 lab=VDD}
-C {iopin.sym} -200 -580 0 0 {name=p92 lab=VSS}
-C {ipin.sym} -200 -560 0 0 {name=p93 lab=INP}
-C {ipin.sym} -200 -540 0 0 {name=p94 lab=INN}
-C {opin.sym} -200 -520 0 0 {name=p95 lab=OUT}
-C {ipin.sym} -200 -500 0 0 {name=p96 lab=CHOP}
-C {ipin.sym} -200 -480 0 0 {name=p97 lab=CHOPB}
-C {iopin.sym} -200 -460 0 0 {name=p98 lab=IBIAS}
-C {iopin.sym} -200 -440 0 0 {name=p99 lab=CMIL}
+T {second-stage density} 1170 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 760 0 0 {name=MVP l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 730 0 1 {name=l87 lab=VCP}
+C {lab_pin.sym} 1380 760 0 0 {name=l88 lab=M}
+C {lab_pin.sym} 1420 790 0 1 {name=l89 lab=VSS}
+C {lab_pin.sym} 1420 760 0 1 {name=l90 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 980 0 0 {name=MDP l=28u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 950 0 1 {name=l91 lab=VDD}
+C {lab_pin.sym} 80 980 0 0 {name=l92 lab=VCP}
+C {lab_pin.sym} 120 1010 0 1 {name=l93 lab=VCP}
+C {lab_pin.sym} 120 980 0 1 {name=l94 lab=VDD}
+C {iopin.sym} -200 -600 0 0 {name=p95 lab=VDD}
+C {iopin.sym} -200 -580 0 0 {name=p96 lab=VSS}
+C {ipin.sym} -200 -560 0 0 {name=p97 lab=INP}
+C {ipin.sym} -200 -540 0 0 {name=p98 lab=INN}
+C {opin.sym} -200 -520 0 0 {name=p99 lab=OUT}
+C {ipin.sym} -200 -500 0 0 {name=p100 lab=CHOP}
+C {ipin.sym} -200 -480 0 0 {name=p101 lab=CHOPB}
+C {iopin.sym} -200 -460 0 0 {name=p102 lab=IBIAS}
+C {iopin.sym} -200 -440 0 0 {name=p103 lab=CMIL}

@@ -50,7 +50,7 @@ C {lab_pin.sym} 380 510 0 1 {name=l29 lab=IBB}
 C {lab_pin.sym} 340 540 0 0 {name=l30 lab=NB}
 C {lab_pin.sym} 380 570 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 380 540 0 1 {name=l32 lab=VSS}
-T {half unit} 390 480 0 0 0.2 0.2 {}
+T {IBB, half unit} 390 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 540 0 0 {name=MC l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 510 0 1 {name=l33 lab=IBC}
 C {lab_pin.sym} 600 540 0 0 {name=l34 lab=NB}

@@ -143,7 +143,7 @@ C {lab_pin.sym} 120 950 0 1 {name=l105 lab=TA}
 C {lab_pin.sym} 80 980 0 0 {name=l106 lab=TA}
 C {lab_pin.sym} 120 1010 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 120 980 0 1 {name=l108 lab=VSS}
-T {side A, 16 units} 130 920 0 0 0.2 0.2 {}
+T {side A, 16 units, self-heating off (under 5 mK)} 130 920 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 360 980 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 380 950 0 1 {name=l109 lab=TA}
 C {lab_pin.sym} 340 980 0 0 {name=l110 lab=TA}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 120 1390 0 1 {name=l169 lab=TB}
 C {lab_pin.sym} 80 1420 0 0 {name=l170 lab=TB}
 C {lab_pin.sym} 120 1450 0 1 {name=l171 lab=VSS}
 C {lab_pin.sym} 120 1420 0 1 {name=l172 lab=VSS}
-T {side B, 16 units} 130 1360 0 0 0.2 0.2 {}
+T {side B, 16 units, self-heating off (under 5 mK)} 130 1360 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 360 1420 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft"}
 C {lab_pin.sym} 380 1390 0 1 {name=l173 lab=TB}
 C {lab_pin.sym} 340 1420 0 0 {name=l174 lab=TB}
@@ -305,7 +305,7 @@ C {lab_pin.sym} 120 1830 0 1 {name=l233 lab=VSS}
 C {lab_pin.sym} 80 1860 0 0 {name=l234 lab=VSS}
 C {lab_pin.sym} 120 1890 0 1 {name=l235 lab=VSS}
 C {lab_pin.sym} 120 1860 0 1 {name=l236 lab=VSS}
-T {dummy npn, not simulated} 130 1800 0 0 0.2 0.2 {}
+T {dummies stay out of the netlist because an npn with every pin on VSS stalls the operating point} 130 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 360 1860 0 0 {name=QD2 model=npn13G2 spiceprefix=X Nx=1 selft=0 format="@spiceprefix@name @pinlist @model Nx=@Nx selft=@selft" spice_ignore=true}
 C {lab_pin.sym} 380 1830 0 1 {name=l237 lab=VSS}
 C {lab_pin.sym} 340 1860 0 0 {name=l238 lab=VSS}

@@ -2,8 +2,9 @@
 .include wires.spice
 
 * The converters are their own subcircuit so that the stability bench can open the PG and PB
-* lines between each amplifier output (PGA, PBA) and its gate load; the macro ties them.
-.subckt converters VDD VSS PGA PG PBA PB STEER STEERB CHOP CHOPB PHASE PHASEB INT IBC
+* lines between each amplifier output (PGA, PBA) and its gate load, and reach the Miller nodes
+* (CMA, CMB); the macro ties PGA to PG and PBA to PB.
+.subckt converters VDD VSS PGA PG PBA PB STEER STEERB CHOP CHOPB PHASE PHASEB INT IBC CMA CMB
 
 * BIAS AND PTAT CORE
 xbias   VDD VSS PC NC IBA IBB IBC IBD PG bias
@@ -24,7 +25,7 @@ xwires  VSS PG PC NC PB RBE COPY EIGHT ONE SA TA SB TB INA INB VBE converter_wir
 .ends converters
 
 .subckt rieka_duty VDD VSS SPEED OUT
-xconv   VDD VSS PG PG PB PB STEER STEERB CHOP CHOPB PHASE PHASEB INT IBC converters
+xconv   VDD VSS PG PG PB PB STEER STEERB CHOP CHOPB PHASE PHASEB INT IBC CMA CMB converters
 xint    VDD VSS INT SPEED integrator
 
 * COMPARATOR AND TIMING

@@ -148,3 +148,27 @@ def test_pairs_after_a_speed_change(tmp_path):
     named = dict(pair.after_change(tmp_path, 3.3))
     assert named["second_pair"] == pytest.approx(0, abs=1e-6)
     assert named["first_pair"] == pytest.approx((40 + 96) / (184 + 240) - 0.4, abs=1e-6)
+
+
+def test_fit_line_writes_the_line_of_known_duties(tmp_path):
+    import fit_line
+    for temp in fit_line.TEMPERATURES + [27]:
+        duty = 0.4 + 0.002 * (temp - 27)
+        time, out = square([duty * 30e-6] * 6, [(1 - duty) * 30e-6] * 6)
+        folder = tmp_path / f"tt_temp_{float(temp)}"
+        folder.mkdir(exist_ok=True)
+        lines = ["time v(out)"] + [f"{t:.9e} {o:.6e}" for t, o in zip(time, out)]
+        (folder / "typical.txt").write_text("\n".join(lines) + "\n")
+    target = tmp_path / "reading.inc"
+    fit_line.write(tmp_path, 3.3, target)
+    slope, offset, nominal = pair.line(target)
+    assert slope == pytest.approx(0.002, rel=1e-4)
+    assert offset == pytest.approx(0.4 - 0.054, abs=1e-5)
+    assert nominal == pytest.approx(0.4, abs=1e-5)
+    assert target.read_text().startswith("* written by tools/fit_line.py")
+
+
+def test_fit_line_without_a_temperature_fails(tmp_path):
+    import fit_line
+    with pytest.raises(pair.Unreadable):
+        fit_line.write(tmp_path, 3.3, tmp_path / "reading.inc")

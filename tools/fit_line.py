@@ -9,28 +9,29 @@ import pair  # noqa: E402
 TEMPERATURES = [-40, -12.5, 15, 42.5, 70, 97.5, 125]
 
 
-def write(linearity_folder, transfer_folder, vdd, target):
-    duties = [pair.duty_of(linearity_folder, f"linearity_{temp:g}", vdd)[0] for temp in TEMPERATURES]
-    slope, offset, deviation = pair.fit(TEMPERATURES, duties)
-    nominal = pair.duty_of(transfer_folder, "transfer_27", vdd)[0]
+def write(runs, vdd, target):
+    """runs holds one folder per temperature, named as signoff names them (tt_temp_-40.0)."""
+    duty = {temp: pair.duty_of(Path(runs) / f"tt_temp_{float(temp)}", "typical", vdd)[0] for temp in TEMPERATURES + [27]}
+    slope, offset, deviation = pair.fit(TEMPERATURES, [duty[temp] for temp in TEMPERATURES])
+    nominal = duty[27]
     Path(target).write_text(
-        "* written by tools/fit_line.py (make line) from the linearity and transfer benches at tt, fast mode\n"
+        "* written by tools/fit_line.py (make line) from the line bench at tt, fast mode, 3.3 V\n"
         f"* seven-point fit, largest deviation {deviation:.3f} C\n"
         f".param line_slope={slope:.8e} line_offset={offset:.8e} duty_nominal={nominal:.8e}\n")
     return slope, offset, nominal, deviation
 
 
 def main(argv):
-    if len(argv) != 5:
-        print("usage: fit_line.py LINEARITY_RUN TRANSFER_RUN VDD TARGET", file=sys.stderr)
+    if len(argv) != 4:
+        print("usage: fit_line.py RUNS VDD TARGET", file=sys.stderr)
         return 2
     try:
-        slope, offset, nominal, deviation = write(argv[1], argv[2], float(argv[3]), argv[4])
+        slope, offset, nominal, deviation = write(argv[1], float(argv[2]), argv[3])
     except pair.Unreadable as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"line_slope = {slope:.6g} per C, line_offset = {offset:.6g}, duty_nominal = {nominal:.6g}, "
-          f"deviation = {deviation:.3f} C, written to {argv[4]}")
+          f"deviation = {deviation:.3f} C, written to {argv[3]}")
     return 0
 
 

@@ -100,9 +100,9 @@ def name_of(temperature):
     return f"{temperature:g}".replace("-", "m").replace(".", "p")
 
 
-def duty_of(folder, stem, vdd):
+def duty_of(folder, stem, vdd, first=FIRST_PAIR_EDGE):
     table = load(Path(folder) / f"{stem}.txt")
-    return pair(table["time"], table["v(out)"], vdd / 2)
+    return pair(table["time"], table["v(out)"], vdd / 2, first)
 
 
 def supply_of(folder, stem, vdd):
@@ -171,7 +171,8 @@ def figures(bench, folder, vdd):
         return named + [("deviation_c", deviation), ("slope", fitted_slope), ("offset", fitted_offset)]
     if bench == "speed":
         fast, fast_hz = duty_of(folder, "speed_fast", vdd)[:2]
-        slow, slow_hz = duty_of(folder, "speed_slow", vdd)[:2]
+        # the first slow high phase charges C_slow from 0 V, so the pair from the second rising edge is settled
+        slow, slow_hz = duty_of(folder, "speed_slow", vdd, first=1)[:2]
         return [("fast_khz", fast_hz / 1e3), ("slow_khz", slow_hz / 1e3),
                 ("difference_c", reading(slow, slope, offset) - reading(fast, slope, offset))]
     if bench == "supply":
@@ -185,6 +186,9 @@ def figures(bench, folder, vdd):
         return [("duty", duty), ("error_c", reading(duty, slope, offset) - reading(nominal, slope, offset))]
     if bench == "speedchange":
         return [(f"{name}_c", difference / slope) for name, difference in after_change(folder, vdd)]
+    if bench == "line":
+        duty, frequency = duty_of(folder, "typical", vdd)[:2]
+        return [("duty", duty), ("frequency_khz", frequency / 1e3)]
     if bench == "typical":
         duty, frequency = duty_of(folder, "typical", vdd)[:2]
         return [("duty", duty), ("reading_c", reading(duty, slope, offset)), ("frequency_khz", frequency / 1e3)]
