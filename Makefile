@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home
 SIM := build/signoff/rieka_duty.sim
 
-.PHONY: all netlist typical line sweep mismatch review model datasheet test
+.PHONY: all netlist typical line sweep mismatch r5 model datasheet test
 all: netlist
 
 # NETLISTS
@@ -48,6 +48,15 @@ mismatch: netlist
 	-signoff sim $(CONFIG) mismatch --corner tt --samples 200
 	cp $(SIM).mismatch/spec/values.csv runs/mismatch.csv
 	@echo "written runs/mismatch.csv"
+
+# REVIEW RUN R5
+# The PTAT converter on its own, then on a copy with 1 mV planted in the amplifier's output mirror
+r5: netlist
+	signoff sim $(CONFIG) ptat_pair --corner tt
+	rm -rf build/r5 && mkdir -p build/r5
+	cp -r Makefile cells circuit bench signoff tools tests build/r5/
+	cd build/r5 && patch -p1 -s < tests/cases/r5_mirror_offset.patch && $(MAKE) -s netlist \
+	  && signoff sim $(CONFIG) ptat_pair --corner tt
 
 # NOT BUILT YET
 model datasheet:

@@ -19,7 +19,7 @@ set wr_vecnames
 save v(out) v(speed)
 tran 0.1u 120u
 meas tran lastfall when v(out)={vdd/2} fall=last
-let change = lastfall + 1u
+let change = lastfall + 1e-6
 alterparam switchtime = $&change
 reset
 tran 0.1u 1.75m

@@ -101,7 +101,7 @@ while state >= 0
   set current_pb = $curplot
   alter ipb acmag = 0
 
-* Middlebrook: T = (Tv*Ti - 1)/(Tv + Ti + 2)
+* Middlebrook double injection, T = (Tv Ti - 1)/(Tv + Ti + 2)
   let tv = -{$voltage_pg}.v(pgdrive) / {$voltage_pg}.v(pg)
   let ti = -{$current_pg}.i(vpg) / ({$current_pg}.i(vpg) + 1)
   let gain_pg = db((tv * ti - 1) / (tv + ti + 2))
@@ -150,7 +150,7 @@ while state >= 0
   let state = state - 1
 end
 
-* Crossings are the slower PTAT and the faster I_BE state, the sides their targets bound.
+* The slower PTAT crossing and the faster I_BE crossing are printed, the sides that their targets bound.
 if (ptat_worst < 1000) & (vbe_worst < 1000)
   let ptat_slowest = ptat_slowest / 1e3
   let vbe_fastest = vbe_fastest / 1e3

@@ -90,4 +90,67 @@ Cases
 Results
 -------
 
-RESULTS_HERE
+All figures are from schematic simulations with the estimated wire loads of circuit/wires.spice.
+"CI run" is ``make test`` (``signoff run signoff/rieka_duty.toml``) on a clean clone of main;
+"line run" is ``make line``; block runs were made with ``signoff sim`` on the bench named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 50 44
+
+   * - id
+     - result
+     - command
+   * - R1
+     - PTAT loop 50.8 to 62.8 degrees over the three corners at -40 and 125 C, crossing at 171 to
+       287 kHz; I_BE loop 91.5 to 103.6 degrees, crossing at 36 to 117 kHz. PB settling after a
+       swap is not printed by the transfer bench yet.
+     - ``signoff sim signoff/rieka_duty.toml stability --corner tt`` (and ss_cold, ff_hot); CI run
+   * - R2
+     - I1 flat to 0.0021 %, 0.0030 % and 0.0084 %, I2 to 0.0037 %, 0.0057 % and 0.0113 % at tt,
+       ss_cold and ff_hot, over INT = 0.9 to 2.1 V.
+     - ``signoff sim signoff/rieka_duty.toml mirrors_dc --corner ss_cold``; CI run
+   * - R3
+     - 1.64, 1.53 and 1.71 fC per edge at tt, ss_cold and ff_hot (0.55 to 0.64 fC per period). The
+       comparator itself pushes -4.5 fC and +2.2 fC into INT when it switches, which this bench
+       does not see.
+     - ``signoff sim signoff/rieka_duty.toml edge_charge --corner tt``; CI run
+   * - R4
+     - No error at any corner; gaps of 10.0 to 13.9 ns. The EIGHT and ONE line voltages and the
+       cascode margin at ss_cold are not printed by the transfer bench yet.
+     - ``signoff sim signoff/rieka_duty.toml logic --corner ss_cold``; CI run
+   * - R5
+     - Held. With 1 mV planted in the output mirror, each chopper state moves by 3.46 mV at the
+       input (I_PTAT 943.8 and 1070.3 nA), but the pair average moves from 1.481 to 1.561 uV,
+       0.08 uV, and I_PTAT stays at 1007.1 nA.
+     - ``make r5``
+   * - R6
+     - Duty 0.436 at 27 C, tt. With R_BE/R_PTAT = 16/5 the quantity f/(M(1-M)), which follows
+       I1 + I2, changes by 0.79 % (tt), 0.80 % (ss_cold) and 0.81 % (ff_hot) from -40 to 125 C.
+       The model's own R6 test is later work and has not been run.
+     - CI run, transfer bench
+   * - R7
+     - Not met: 30 samples at tt give a mean of -1.03 C and a sigma of 1.71 C, far from the
+       0.33 C of the budget. Most of it is the offset of the unchopped I_BE amplifier, 4.7 mV sigma
+       (20 samples at tt) against the 0.5 mV of the budget. ``make mismatch`` (200 samples) has not
+       been run yet.
+     - CI run, mismatch row
+   * - C1
+     - Not measured yet. In the CI run the bench never set its switch time (a unit suffix in a
+       control-language let, since mended), and its transient stopped with "timestep too small"
+       at 763 us. Every slow-mode transient so far has stopped the same way (signoff/pending).
+     - CI run, speedchange bench
+   * - C2
+     - 65.1, 64.4 and 65.4 degrees at tt, ss_cold and ff_hot, worst of DUMP alone and the gap
+       cases; offset 0.19 to 0.20 mV.
+     - ``signoff sim signoff/rieka_duty.toml follower --corner tt``; CI run
+   * - start-up
+     - Both self-biased loops reach their operating points in every transient that ran, at -40
+       and 125 C (the stability bench's start-up at every corner, the fast-mode readings). The
+       startup bench itself ran through only at tt, 125 C (0.021 ms fast, 0.32 ms slow); its
+       slow-mode runs stop with "timestep too small" elsewhere.
+     - CI run, startup bench
+
+The model's R6 test, which must fail when dV_BE/T is taken as constant, belongs to the model and
+has not been run, and neither has the 200-sample run of R7.
+

@@ -41,7 +41,7 @@ signoff/rieka_duty.toml` on the whole configuration, and only its last line SIGN
 off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 
 Other targets: `make line` fits the reading line at typical in fast mode into circuit/reading.inc,
-`make sweep` and `make mismatch` write long runs to runs/ as CSV, and `make netlist` writes the
+`make sweep` and `make mismatch` write long runs to runs/ as CSV, `make r5` repeats review case R5, and `make netlist` writes the
 cell netlists to build/netlist/. `make model` and `make datasheet` are not built yet.
 
 ## Pins
@@ -60,7 +60,68 @@ after the change is stretched.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic simulations with estimated wire loads; nothing is extracted yet.
+"CI run" is `make test` on a clean clone of main (`signoff run signoff/rieka_duty.toml`, corners
+tt, ss_cold and ff_hot); "line run" is `make line`. The pending list in signoff/pending holds every
+row that is not met.
+
+| figure | specification | result | run |
+|---|---|---|---|
+| duty at 27 °C, tt | 0.38 to 0.50 | 0.436 | CI run, transfer |
+| span, 125 °C less -40 °C | 0.36 to 0.48 | 0.413 (ss_cold), 0.417 (tt), 0.420 (ff_hot) | CI run, transfer |
+| deviation from the best-fit line, fast mode | at most 2.0 °C | 0.054 °C (tt), 0.115 °C (ss_cold), 0.041 °C (ff_hot) | line run and CI run, linearity; the last temperatures of ss_cold and ff_hot from `signoff sim ... line --at temp=...` (see below) |
+| frequency, fast mode | 16 to 48 kHz | 21.7 to 34.1 kHz from the fast part of the speed bench; the row is not measured (see pending) | CI run, speed |
+| frequency, slow mode | 2 to 6 kHz | not measured: the slow-mode transient stops with "timestep too small" | CI run, speed |
+| slow less fast reading | within 0.3 °C | not measured, as above | CI run, speed |
+| pair-averaged mismatch error, 3 sigma | within 1.5 °C | mean -1.03 °C, sigma 1.71 °C over 30 samples (not met) | CI run, mismatch |
+| reading change, 3.0 to 3.6 V | within 0.3 °C | 0.014 to 0.021 °C at 125 °C; at -40 °C the 3.6 V transient stops in start-up (not measured) | CI run, supply |
+| supply current at tt | at most 80 uA | 41.8 uA | CI run, transfer |
+| first edge after 3.0 V, fast / slow | at most 1 ms | 0.021 ms / 0.32 ms at tt, 125 °C; the slow-mode transient stops at the other five points (not measured) | CI run, startup |
+| PTAT loop phase margin | at least 45° | 50.8 to 62.8° | CI run, stability |
+| I_BE loop phase margin | at least 45° | 91.5 to 103.6° | CI run, stability |
+| logic errors | 0 | 0 at every corner | CI run, logic |
+| model against transistors | at most 0.2 °C | the model is not built yet | |
+
+The project's own rows, from the design review, hold I1 and I2 flat to 0.1 % over INT = 0.9 to
+2.1 V (0.0021 to 0.0113 %), the charge into INT at 2 fC per edge (1.53 to 1.71 fC), the dump
+follower's margin at 45° (64.4 to 65.4°) and its offset at 10 mV (0.19 to 0.20 mV), all met at every corner in the CI run,, and the pair after a
+change of SPEED (speedchange bench, tt). doc/design_review.rst gives each case and its run.
+
+The CI run that these figures come from stopped the linearity deck at its 30-minute limit after
+six of seven temperatures; the seventh was run on its own at ss_cold (125 °C) and ff_hot (97.5 and
+125 °C), and the deck's limit is now 90 minutes.
+
+The reading line in circuit/reading.inc has a slope of 0.002529 per °C and puts 27 °C at a duty
+of 0.43596 (line run, tt, 3.3 V).
+
+### Planted faults
+
+Each fault is a patch in tests/faults/ that the sign-off applies to a copy. A Miller capacitor of
+the PTAT amplifier entered at half its width drops stability_ptat to 20 to 35° at every corner,
+and swapped clock phases in the toggle flip-flop give 8 logic errors at every corner (runs on
+patched copies with `signoff sim`). Two earlier faults, the Miller capacitor left out and CHOP
+taken from the undelayed tap, crash their runs instead of failing a figure; they stay in as
+listed misses in signoff/pending.
+
+### CPU time at tt
+
+Wall time of each bench at tt in the CI run, with eight or more ngspice runs sharing eight cores,
+read from the times at which the runs wrote their files.
+
+| bench | what it simulates | time |
+|---|---|---|
+| transfer | three fast-mode readings, 360 us each | 12.6 min |
+| linearity | seven fast-mode readings in one deck | 27 min for six readings; the run was stopped at its 30-minute limit, which is now 90 minutes |
+| speed | a fast-mode reading, then slow mode | 4.8 min, then 1.3 min until the slow transient stopped |
+| mismatch | one fast-mode reading per sample | 5.5 to 5.7 min per sample |
+| supply | two fast-mode readings | 11 min at 125 °C |
+| stability | a start-up transient and eight .ac runs | under 2 min per temperature |
+| logic | comparator, toggle and phases, eight periods | under 2 min |
+
+A fast-mode reading takes about 4 minutes, over the 60 s of CPU aimed at; signoff/pending says
+why. The kit's transistor and npn models need steps of 0.1 us or less and trtol=1 to get through
+start-up and the comparator decisions (doc/failures.md).
+
 
 ## Layout of the project
 

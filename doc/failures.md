@@ -2,6 +2,17 @@
 
 Each entry gives what failed, its cause and the fix. The runs named are schematic simulations made here.
 
+## Front end, bias and amplifiers
+
+- **A dummy npn with every pin on VSS broke the operating point** ("too many iterations"). Fix: the dummy npns are left out of the simulation netlist (spice_ignore); the layout keeps them, so LVS must account for them.
+- **The npn13G2 self-heating node went to NaN** in the operating point. Fix: selft=0 on the front-end npns, set through a per-instance format; the heating it removes is under 5 mK at these currents.
+- **The closed PTAT and I_BE loops have no operating point that ngspice finds from scratch.** Fix: the stability bench settles a start-up transient and holds the Miller nodes and gate lines through 1 MH inductors, open above 1 kHz.
+- **A 10 uA kick stalled the -40 °C start-up, and a kick with an inverter stage made the DC sweep jump.** Fix: a single PMOS kick on PG. A weaker kick (about 2 uA) was tried after the CI run and is not in the design yet.
+- **PC picked up the PB swing through the mirror cascodes.** Fix: 2.4 pF of decoupling on PC and on NC.
+- **The I_BE loop crossed above the 200 kHz transit frequency of its W=10u L=60u converter units.** Fix: IBB of 0.5 uA, an 11 pF Miller capacitor and a 120 kohm nulling resistor (crossover 34 to 117 kHz).
+- **The PTAT pair error was 519 uV at ff_hot**, with the NMOS cascode and the output mirror near triode. Fix: a two-diode cascode bias that tracks the second-stage gate, and a wide output mirror (1.7 to 4.9 uV).
+- **The I_BE amplifier's offset is 4.7 mV sigma** against the 0.5 mV of the budget (20 samples at tt). The PTAT instance is chopped and hides its offset; the I_BE instance is not. Not fixed: it needs a large-area, strong-inversion mirror and top sources, or chopping of the I_BE amplifier too. It explains most of the mismatch row's 1.71 °C sigma.
+
 ## Mirrors and integrator
 
 - **NMOS-only steering gates stopped conducting at the top of the ramp.** At ss_cold (3.0 V, -40 °C) the n-channel gate with VDD on it stopped passing I1 above INT = 1.93 V, because of body effect. Fix: transmission gates whose p-channel halves are driven through two inverters inside the mirrors cell, so both halves are on in the gap. I1 is now flat to 0.002 % from 0.9 to 2.1 V (mirrors_dc at ss_cold).
@@ -22,3 +33,7 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 
 - **The I_BE loop oscillated with the PTAT compensation.** With a 1.35 pF Miller capacitor the I_BE loop swung RBE from 0 to 2.5 V at about 70 kHz, because its feedback factor is about twelve times that of the PTAT loop. Fix: its own Miller capacitor (86 um square, about 11 pF).
 - **Transients stopped with "timestep too small" at start-up and at comparator decisions.** The kit's MOS and npn models failed to converge on any step that landed across a fast event once the step was longer than about 50 ns (seen at -40 °C at 15 to 70 us into start-up, and at the first comparator decisions). Tried without success: trap integration, maxord=2, gmin, npn self-heating off. Fix: every whole-circuit transient is run with at most 50 ns steps, with rshunt=1e12 and itl4=100 in the options. This makes a fast-mode reading cost about 100 s of CPU at tt.
+- **Slow-mode transients still stop with "timestep too small".** With 0.1 us steps and trtol=1, every slow-mode run of the speed bench stops between 10 and 360 us, the startup bench's slow runs stop at five of six points, and the 3.6 V supply run stops 9 to 15 us into start-up at -40 °C (CI run). Not fixed: the rows stand in signoff/pending. The start-up of the I_BE loop, which slews from a low PB and drives RBE and INT to the rail for tens of microseconds, is the first suspect.
+- **The linearity deck ran over the 30-minute limit of a run.** Seven fast-mode readings in one deck took more than 30 minutes with eight runs sharing the cores, so the sign-off stopped it after six temperatures. Fix: minutes = 90 for that bench.
+- **Both first planted faults crashed instead of failing a figure.** With the Miller capacitor of the PTAT amplifier left out, the loop oscillates through the stability bench's settling transient, which then reports that the I_BE loop has not settled (4 of 6 runs). With CHOP taken from the undelayed tap, the logic run at tt stops with "timestep too small". Both stay in as listed misses; two more faults were added that keep the runs alive: a Miller capacitor entered at half its width (20 to 35 degrees at the six points), and swapped clock phases in the toggle flip-flop.
+- **The speedchange bench never set its switch time.** A unit suffix ("1u") in a control-language let left the vector empty, so alterparam got no value. Fix: 1e-6.
