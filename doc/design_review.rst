@@ -136,9 +136,9 @@ All figures are from schematic simulations with the estimated wire loads of circ
        been run yet.
      - CI run, mismatch row
    * - C1
-     - Not measured yet. In the CI run the bench never set its switch time (a unit suffix in a
-       control-language let, since mended), and its transient stopped with "timestep too small"
-       at 763 us. Every slow-mode transient so far has stopped the same way (signoff/pending).
+     - Not measured yet. The bench never sets its switch time, because its measure of the last
+       falling edge uses {vdd/2} inside .control, which ngspice does not evaluate; in the CI run
+       its transient also stopped with "timestep too small" at 763 us (signoff/pending).
      - CI run, speedchange bench
    * - C2
      - 65.1, 64.4 and 65.4 degrees at tt, ss_cold and ff_hot, worst of DUMP alone and the gap

@@ -36,4 +36,4 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **Slow-mode transients still stop with "timestep too small".** With 0.1 us steps and trtol=1, every slow-mode run of the speed bench stops between 10 and 360 us, the startup bench's slow runs stop at five of six points, and the 3.6 V supply run stops 9 to 15 us into start-up at -40 °C (CI run). Not fixed: the rows stand in signoff/pending. The start-up of the I_BE loop, which slews from a low PB and drives RBE and INT to the rail for tens of microseconds, is the first suspect.
 - **The linearity deck ran over the 30-minute limit of a run.** Seven fast-mode readings in one deck took more than 30 minutes with eight runs sharing the cores, so the sign-off stopped it after six temperatures. Fix: minutes = 90 for that bench.
 - **Both first planted faults crashed instead of failing a figure.** With the Miller capacitor of the PTAT amplifier left out, the loop oscillates through the stability bench's settling transient, which then reports that the I_BE loop has not settled (4 of 6 runs). With CHOP taken from the undelayed tap, the logic run at tt stops with "timestep too small". Both stay in as listed misses; two more faults were added that keep the runs alive: a Miller capacitor entered at half its width (20 to 35 degrees at the six points), and swapped clock phases in the toggle flip-flop.
-- **The speedchange bench never set its switch time.** A unit suffix ("1u") in a control-language let left the vector empty, so alterparam got no value. Fix: 1e-6.
+- **The speedchange bench never sets its switch time.** Its measure of the last falling edge uses {vdd/2} inside .control, which ngspice does not evaluate, so the measure fails and alterparam gets no value (a unit suffix in the following let was mended to 1e-6). Not fixed yet: the measure needs a numeric level, and the row stays in signoff/pending.
