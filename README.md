@@ -84,8 +84,8 @@ row that is not met.
 
 The project's own rows, from the design review, hold I1 and I2 flat to 0.1 % over INT = 0.9 to
 2.1 V (0.0021 to 0.0113 %), the charge into INT at 2 fC per edge (1.53 to 1.71 fC), the dump
-follower's margin at 45° (64.4 to 65.4°) and its offset at 10 mV (0.19 to 0.20 mV), all met at every corner in the CI run,, and the pair after a
-change of SPEED (speedchange bench, tt). doc/design_review.rst gives each case and its run.
+follower's margin at 45° (64.4 to 65.4°) and its offset at 10 mV (0.19 to 0.20 mV), all met at every corner in the CI run. The row on the pair after a change of SPEED
+(speedchange bench, tt) is not measured yet (signoff/pending). doc/design_review.rst gives each case and its run.
 
 The CI run that these figures come from stopped the linearity deck at its 30-minute limit after
 six of seven temperatures; the seventh was run on its own at ss_cold (125 °C) and ff_hot (97.5 and
