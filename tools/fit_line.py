@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pair  # noqa: E402
 
-TEMPERATURES = [-40, -12.5, 15, 42.5, 70, 97.5, 125]
+TEMPERATURES = pair.LINEARITY_TEMPERATURES
 
 
 def write(runs, vdd, target):

@@ -13,6 +13,9 @@ LINE = ROOT / "circuit" / "reading.inc"
 # a reading starts no earlier than this rising edge of OUT
 FIRST_PAIR_EDGE = 3
 
+# the seven temperatures of the linearity deck and of the reading line
+LINEARITY_TEMPERATURES = [-40, -12.5, 15, 42.5, 70, 97.5, 125]
+
 
 class Unreadable(Exception):
     pass
@@ -164,7 +167,7 @@ def figures(bench, folder, vdd):
                 ("khz_cold", cold_hz / 1e3), ("khz_room", room_hz / 1e3), ("khz_hot", hot_hz / 1e3),
                 ("total_change_pct", (max(total) - min(total)) / total[1] * 100)]
     if bench == "linearity":
-        temperatures = [-40, -12.5, 15, 42.5, 70, 97.5, 125]
+        temperatures = LINEARITY_TEMPERATURES
         duties = [duty_of(folder, f"linearity_{temp:g}", vdd)[0] for temp in temperatures]
         fitted_slope, fitted_offset, deviation = fit(temperatures, duties)
         named = [(f"duty_{name_of(temp)}", duty) for temp, duty in zip(temperatures, duties)]
