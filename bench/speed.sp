@@ -21,6 +21,8 @@ tran 0.1u 360u
 wrdata speed_fast.txt v(out) i(vsup)
 alterparam speedlevel=0
 reset
+* reset reloads the circuit with the deck's options only: set the truncation tolerance again
+option trtol=1
 tran 0.1u 1.3m
 wrdata speed_slow.txt v(out) i(vsup)
 .endc

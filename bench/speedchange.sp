@@ -9,6 +9,8 @@ vspeed mode 0 pwl(0 0 20u {vdd} {switchtime} {vdd} {switchtime + 5n} 0)
 rspeed mode speed 1k
 xdut vdd 0 speed out rieka_duty
 cout out 0 1p
+* half the supply, the threshold of the edge measure (a .control measure reads no parameter)
+ehalf half 0 vdd 0 0.5
 
 .control
 * The npn13G2 and latch models fail to converge on long steps across start-up and comparator
@@ -16,13 +18,18 @@ cout out 0 1p
 option trtol=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(speed)
-tran 0.1u 120u
-meas tran lastfall when v(out)={vdd/2} fall=last
-let change = lastfall + 1e-6
+save v(out) v(speed) v(half)
+* Fast mode until the oscillator has settled; SPEED then falls 10 us after the last falling edge
+* of OUT, in the low phase with INT near 1.6 V (low phase about 18 us at 27 C)
+tran 0.1u 200u
+meas tran lastfall when v(out)=v(half) fall=last
+let change = lastfall + 10e-6
 alterparam switchtime = $&change
 reset
-tran 0.1u 1.75m
+* reset reloads the circuit with the deck's options only: set the truncation tolerance again
+option trtol=1
+* six rising edges of OUT after the change, in slow mode (about 0.26 ms a period)
+tran 0.1u 2.0m
 wrdata speedchange.txt v(out) v(speed)
 .endc
 .end

@@ -16,14 +16,20 @@ cout out 0 1p
 option trtol=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(vdd)
+* OUT and the supply for the first edge; the two self-biased loops at the end of each run: the
+* bias reference's resistor top and both sides of the PTAT core (review, start-up)
+set measured = ( v(out) v(vdd) v(xdut.xconv.xbias.rs) )
+set measured = ( $measured v(xdut.xconv.sa) v(xdut.xconv.ta) v(xdut.xconv.sb) v(xdut.xconv.tb) )
+save $measured
 tran 0.1u 0.3m
-wrdata startup_fast.txt v(out) v(vdd)
+wrdata startup_fast.txt $measured
 alterparam speedlevel=0
 reset
+* reset reloads the circuit with the deck's options only: set the truncation tolerance again
+option trtol=1
 * the slow run ends at its first falling edge of OUT
 stop when v(vdd) > 3.0 when v(out) < 1.0
 tran 0.1u 1.2m
-wrdata startup_slow.txt v(out) v(vdd)
+wrdata startup_slow.txt $measured
 .endc
 .end

@@ -17,11 +17,15 @@ option trtol=1
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vsup)
-tran 0.1u 360u
+* 420 us: at ss and -40 C with 3.6 V the first settled edge comes at about 217 us and a period
+* takes 55 us (the thresholds scale with the supply), and a pair from the third rising edge must fit
+tran 0.1u 420u
 wrdata supply_3v0.txt v(out) i(vsup)
 alterparam supply=3.6
 reset
-tran 0.1u 360u
+* reset reloads the circuit with the deck's options only: set the truncation tolerance again
+option trtol=1
+tran 0.1u 420u
 wrdata supply_3v6.txt v(out) i(vsup)
 .endc
 .end

@@ -15,15 +15,25 @@ cout out 0 1p
 option trtol=1
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vsup)
+* OUT and the supply current for the pair; PB and CHOP for PB's settling after each swap
+* (review case R1); the EIGHT, ONE and COPY lines with one unit source and one cascode of each
+* for the headroom of the front end's stack (review case R4). The units of a line are alike in
+* the schematic, so one of each stands for all.
+set measured = ( v(out) i(vsup) v(vdd) v(xdut.pb) v(xdut.chop) )
+set measured = ( $measured v(xdut.xconv.eight) v(xdut.xconv.one) v(xdut.xconv.copy) )
+set measured = ( $measured v(xdut.xconv.xfront.n1) v(xdut.xconv.xfront.n9) v(xdut.xconv.xfront.n10) )
+set measured = ( $measured @n.xdut.xconv.xfront.xmu1.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.xmc1.nsg13_hv_pmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xfront.xmu9.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.xmc9.nsg13_hv_pmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xfront.xmu10.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.xmc10.nsg13_hv_pmos[vdss] )
+save $measured
 option temp=-40
 tran 0.1u 360u
-wrdata transfer_m40.txt v(out) i(vsup)
+wrdata transfer_m40.txt $measured
 option temp=27
 tran 0.1u 360u
-wrdata transfer_27.txt v(out) i(vsup)
+wrdata transfer_27.txt $measured
 option temp=125
 tran 0.1u 360u
-wrdata transfer_125.txt v(out) i(vsup)
+wrdata transfer_125.txt $measured
 .endc
 .end

@@ -172,3 +172,40 @@ def test_fit_line_without_a_temperature_fails(tmp_path):
     import fit_line
     with pytest.raises(pair.Unreadable):
         fit_line.write(tmp_path, 3.3, tmp_path / "reading.inc")
+
+
+def chopped_gate(damping, start=50e-6, period=30e-6, swaps=4, step=2e-9, frequency=1e6, kick=1e-3):
+    """CHOP toggling every `period` from `start`, and a PB line that answers each swap with a
+    decaying cosine of the given damping ratio (kick volts at the swap), around 2.2 V."""
+    time = np.arange(0, start + period * swaps, step)
+    swap_times = start + period * np.arange(swaps)
+    chop = np.where(np.floor((time - start) / period) % 2 == 0, 3.3, 0.0) * (time >= start)
+    pb = np.full_like(time, 2.2)
+    omega = 2 * np.pi * frequency
+    for swap in swap_times:
+        after = time >= swap
+        since = time[after] - swap
+        pb[after] += kick * np.exp(-damping * omega * since) * np.cos(omega * np.sqrt(1 - damping**2) * since)
+    return {"time": time, "v(xdut.chop)": chop, "v(xdut.pb)": pb}, swap_times
+
+
+def test_swap_settling_of_a_well_damped_gate_line():
+    table, swaps = chopped_gate(0.9)
+    settle, excursion, reversals = pair.swap_settling(table, swaps[1] - 1e-6, swaps[3] - 1e-6, 1.65)
+    assert excursion == pytest.approx(1e-3, rel=0.01)
+    assert reversals <= 1
+    # exp(-0.9 w t) = 0.1 at t = ln 10 / (0.9 w), about 0.41 us
+    assert 0.2e-6 < settle < 0.6e-6
+
+
+def test_swap_settling_counts_ringing():
+    table, swaps = chopped_gate(0.05)
+    settle, excursion, reversals = pair.swap_settling(table, swaps[1] - 1e-6, swaps[3] - 1e-6, 1.65)
+    assert reversals >= 10
+    assert settle > 5e-6
+
+
+def test_swap_settling_needs_swaps_in_the_pair():
+    table, swaps = chopped_gate(0.9)
+    with pytest.raises(pair.Unreadable):
+        pair.swap_settling(table, 0.0, swaps[0] - 1e-6, 1.65)

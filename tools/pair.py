@@ -1,6 +1,7 @@
 """Pair-averaged duty cycle, frequency and reading from the waveforms that the benches write."""
 
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -128,6 +129,99 @@ def first_edge(folder, stem, vdd, after):
     return falls[0] - reached[0]
 
 
+# PB within this band of its end-of-phase value counts as settled: 0.1 mV on the PB gate line moves
+# I_BE by well under 0.1 %, and the pair average takes out what is left
+SETTLE_BAND = 1e-4
+
+
+def swap_settling(table, start, end, level):
+    """PB after each chopper swap (an edge of CHOP) between start and end.
+
+    The swap comes with a rising edge of OUT; each swap is followed up to 0.5 us before the next
+    edge of OUT or CHOP, whose own kick is not the swap's. PB's end value is its value there.
+    Returns the longest time from a swap until PB stays within SETTLE_BAND of its end value, the
+    largest excursion from it, and the most reversals: PB passing from above the band to below
+    it, or back.
+    """
+    time, pb, chop = table["time"], table["v(xdut.pb)"], table["v(xdut.chop)"]
+    swaps = np.sort(np.concatenate((crossings(time, chop, level, True), crossings(time, chop, level, False))))
+    edges = swaps
+    if "v(out)" in table:
+        out = table["v(out)"]
+        edges = np.sort(np.concatenate((swaps, crossings(time, out, level, True), crossings(time, out, level, False))))
+    inside = swaps[(swaps >= start) & (swaps < end)]
+    if len(inside) < 2:
+        raise Unreadable(f"CHOP changed {len(inside)} times in the pair, and a pair holds 2 swaps")
+    settle, excursion, reversals = 0.0, 0.0, 0
+    for swap in inside:
+        # the OUT edge that caused the swap comes a few ns before it
+        later = edges[edges > swap + 0.1e-6]
+        stop = (later[0] if len(later) else time[-1]) - 0.5e-6
+        keep = (time >= swap) & (time <= stop)
+        error = pb[keep] - np.interp(stop, time, pb)
+        outside = np.nonzero(np.abs(error) > SETTLE_BAND)[0]
+        if len(outside):
+            settle = max(settle, time[keep][outside[-1]] - swap)
+        excursion = max(excursion, float(np.max(np.abs(error))))
+        sides = np.sign(error[np.abs(error) > SETTLE_BAND])
+        reversals = max(reversals, int(np.count_nonzero(sides[1:] != sides[:-1])))
+    return settle, excursion, reversals
+
+
+def stack_margin(table, start, end):
+    """Smallest V_SD less V_DSsat of a unit source or a cascode on the EIGHT, ONE and COPY lines,
+    between start and end."""
+    time, vdd = table["time"], table["v(vdd)"]
+    keep = (time >= start) & (time <= end)
+    front = "@n.xdut.xconv.xfront"
+    margins = []
+    for line, node, unit in (("eight", "n1", 1), ("one", "n9", 9), ("copy", "n10", 10)):
+        middle = table[f"v(xdut.xconv.xfront.{node})"]
+        drain = table[f"v(xdut.xconv.{line})"]
+        margins.append(vdd - middle - table[f"{front}.xmu{unit}.nsg13_hv_pmos[vdss]"])
+        margins.append(middle - drain - table[f"{front}.xmc{unit}.nsg13_hv_pmos[vdss]"])
+    return float(min(np.min(margin[keep]) for margin in margins))
+
+
+def transfer_details(folder, vdd):
+    """PB's settling after the swaps (review case R1) and the front end's headroom (case R4),
+    over the transfer bench's three temperatures."""
+    settle, excursion, reversals, margin = 0.0, 0.0, 0, math.inf
+    for name in ("m40", "27", "125"):
+        table = load(Path(folder) / f"transfer_{name}.txt")
+        for needed in ("v(xdut.pb)", "v(xdut.chop)", "v(vdd)"):
+            if needed not in table:
+                raise Unreadable(f"transfer_{name}.txt has no column {needed}")
+        duty, frequency, start, end = pair(table["time"], table["v(out)"], vdd / 2)
+        one_settle, one_excursion, one_reversals = swap_settling(table, start, end, vdd / 2)
+        settle, excursion = max(settle, one_settle), max(excursion, one_excursion)
+        reversals = max(reversals, one_reversals)
+        margin = min(margin, stack_margin(table, start, end))
+        if name == "m40":
+            keep = (table["time"] >= start) & (table["time"] <= end)
+            cold = [float(np.mean(table[f"v(xdut.xconv.{line})"][keep])) for line in ("eight", "one")]
+    return [("pb_settle_us", settle * 1e6), ("pb_excursion_mv", excursion * 1e3),
+            ("pb_reversals", reversals), ("eight_v_cold", cold[0]), ("one_v_cold", cold[1]),
+            ("stack_margin_mv", margin * 1e3)]
+
+
+BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
+KELVIN = 273.15
+
+
+def loops_at_end(folder, stem, speed):
+    """The two self-biased loops at the end of a start-up run: the voltage on the bias reference's
+    resistor (0 V if the reference stalls) and dV_BE across the R_PTAT of the one-unit side, as a
+    share of (kT/q) ln 8 at the run's temperature (0 if the PTAT core stalls; about 1.02 from the
+    npn's emission coefficient)."""
+    table = load(Path(folder) / f"{stem}.txt")
+    last = {name: float(values[-1]) for name, values in table.items()}
+    dvbe = max(abs(last["v(xdut.xconv.sa)"] - last["v(xdut.xconv.ta)"]),
+               abs(last["v(xdut.xconv.sb)"] - last["v(xdut.xconv.tb)"]))
+    ideal = BOLTZMANN_OVER_Q * (float(os.environ["SIGNOFF_TEMP"]) + KELVIN) * math.log(8)
+    return [(f"{speed}_bias_mv", last["v(xdut.xconv.xbias.rs)"] * 1e3), (f"{speed}_dvbe_ratio", dvbe / ideal)]
+
+
 def after_change(folder, vdd, stem="speedchange"):
     """Duties of the pairs that start at the first and the second rising edge of OUT after SPEED fell,
     each less the duty of a later, settled pair (from the fourth rising edge)."""
@@ -136,6 +230,8 @@ def after_change(folder, vdd, stem="speedchange"):
     changed = crossings(time, table["v(speed)"], vdd / 2, False)
     if len(changed) != 1:
         raise Unreadable(f"SPEED fell {len(changed)} times, not once")
+    if np.interp(changed[0], time, out) > vdd / 2:
+        raise Unreadable("OUT was high when SPEED fell; the case is a change in the low phase")
     rises = crossings(time, out, vdd / 2, True)
     rises = rises[rises > changed[0]]
     falls = crossings(time, out, vdd / 2, False)
@@ -165,7 +261,7 @@ def figures(bench, folder, vdd):
         return [("duty_cold", cold), ("duty_room", room), ("duty_hot", hot), ("span", hot - cold),
                 ("supply_ua", supply_of(folder, "transfer_27", vdd) * 1e6),
                 ("khz_cold", cold_hz / 1e3), ("khz_room", room_hz / 1e3), ("khz_hot", hot_hz / 1e3),
-                ("total_change_pct", (max(total) - min(total)) / total[1] * 100)]
+                ("total_change_pct", (max(total) - min(total)) / total[1] * 100)] + transfer_details(folder, vdd)
     if bench == "linearity":
         temperatures = LINEARITY_TEMPERATURES
         duties = [duty_of(folder, f"linearity_{temp:g}", vdd)[0] for temp in temperatures]
@@ -183,7 +279,12 @@ def figures(bench, folder, vdd):
         high = duty_of(folder, "supply_3v6", 3.6)[0]
         return [("change_c", reading(high, slope, offset) - reading(low, slope, offset))]
     if bench == "startup":
-        return [(f"{speed}_ms", first_edge(folder, f"startup_{speed}", vdd, 3.0) * 1e3) for speed in ("fast", "slow")]
+        found = []
+        for speed in ("fast", "slow"):
+            # at a 3.0 V corner the supply pin settles 1 ohm times the supply current below 3.0 V
+            found.append((f"{speed}_ms", first_edge(folder, f"startup_{speed}", vdd, min(3.0, vdd - 1e-3)) * 1e3))
+            found += loops_at_end(folder, f"startup_{speed}", speed)
+        return found
     if bench == "mismatch":
         duty = duty_of(folder, "mismatch", vdd)[0]
         return [("duty", duty), ("error_c", reading(duty, slope, offset) - reading(nominal, slope, offset))]
@@ -202,7 +303,6 @@ def main(argv):
     if len(argv) != 2:
         print("usage: pair.py BENCH (in the run folder, with SIGNOFF_VDD set)", file=sys.stderr)
         return 2
-    import os
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
         results = figures(argv[1], os.environ.get("SIGNOFF_DIR", "."), vdd)
