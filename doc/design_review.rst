@@ -91,7 +91,8 @@ Results
 -------
 
 All figures are from schematic simulations with the estimated wire loads of circuit/wires.spice.
-"CI run" is ``make test`` (``signoff run signoff/rieka_duty.toml``) on a clean clone of main;
+"CI run" is ``bash .ci/run`` (``make test``, which runs ``signoff run signoff/rieka_duty.toml``)
+on a clean clone of main at the commit "Set trtol again after each reset in the benches, ...";
 "line run" is ``make line``; block runs were made with ``signoff sim`` on the bench named.
 
 .. list-table::
@@ -103,14 +104,14 @@ All figures are from schematic simulations with the estimated wire loads of circ
      - command
    * - R1
      - PTAT loop 50.8 to 62.8 degrees over the three corners at -40 and 125 C, crossing at 171 to
-       287 kHz; I_BE loop 91.5 to 103.6 degrees, crossing at 36 to 117 kHz. After each swap
-       at ss_cold, PB is kicked by 0.46 to 0.60 mV at the edge, swings back once each way and stays
-       within 0.1 mV of its end value 1.35 to 1.42 us after the swap at -40, 27 and 125 C
+       287 kHz; I_BE loop 91.5 to 103.6 degrees, crossing at 36 to 117 kHz. After each swap,
+       PB is kicked by 0.62 to 1.12 mV at the edge, swings back once each way and stays within
+       0.1 mV of its end value 1.45 to 1.61 us after the swap at every corner and temperature
        (pb_settle_us, pb_excursion_mv, pb_reversals = 2): a swing of about 1 MHz, far above
        either loop's crossover, that is over well inside the shortest phase (about 10 us); no
        ringing at the loop's own crossover.
      - ``signoff sim signoff/rieka_duty.toml stability --corner tt`` (and ss_cold, ff_hot); CI run;
-       PB after a swap: ``signoff sim signoff/rieka_duty.toml transfer --corner ss_cold``
+       PB after a swap: CI run, transfer bench
    * - R2
      - I1 flat to 0.0021 %, 0.0030 % and 0.0084 %, I2 to 0.0037 %, 0.0057 % and 0.0113 % at tt,
        ss_cold and ff_hot, over INT = 0.9 to 2.1 V.
@@ -123,11 +124,10 @@ All figures are from schematic simulations with the estimated wire loads of circ
    * - R4
      - No error at any corner; gaps of 10.0 to 13.9 ns. At ss_cold (3.0 V) and -40 C the EIGHT
        and ONE lines sit at 0.743 and 0.736 V, and the smallest V_SD less V_DSsat of a unit source
-       or cascode on the EIGHT, ONE and COPY lines over the three temperatures is 128 mV (a unit
-       source at -40 C).
+       or cascode on the EIGHT, ONE and COPY lines over the three temperatures is 139 mV (150 mV
+       at tt, 163 mV at ff_hot).
      - ``signoff sim signoff/rieka_duty.toml logic --corner ss_cold``;
-       ``signoff sim signoff/rieka_duty.toml transfer --corner ss_cold`` (eight_v_cold,
-       one_v_cold, stack_margin_mv); CI run
+       CI run, transfer bench at ss_cold (eight_v_cold, one_v_cold, stack_margin_mv)
    * - R5
      - Held. With 1 mV planted in the output mirror, each chopper state moves by 3.46 mV at the
        input (I_PTAT 943.8 and 1070.3 nA), but the pair average moves from 1.481 to 1.561 uV,
@@ -148,23 +148,22 @@ All figures are from schematic simulations with the estimated wire loads of circ
      - Held for the pair from the second rising edge: at tt, with SPEED falling 10 us into a low
        phase, that pair reads 0.000005 C from a settled slow-mode pair, while the pair from the
        first rising edge reads 49.9 C high, as the case foresaw.
-     - ``signoff sim signoff/rieka_duty.toml speedchange --corner tt``; CI run
+     - CI run, speedchange bench (project row speed_change)
    * - C2
      - 65.1, 64.4 and 65.4 degrees at tt, ss_cold and ff_hot, worst of DUMP alone and the gap
        cases; offset 0.19 to 0.20 mV.
      - ``signoff sim signoff/rieka_duty.toml follower --corner tt``; CI run
    * - start-up
      - Both self-biased loops reach their operating points at -40 and 125 C at every corner, in
-       both speeds. At the end of each startup run the bias reference's resistor carries 117 to
-       126 mV at -40 C and 168 to 182 mV at 125 C (0 V if it stalls), and dV_BE across the
+       both speeds. At the end of each startup run the bias reference's resistor carries 119 to
+       129 mV at -40 C and 172 to 187 mV at 125 C (0 V if it stalls), and dV_BE across the
        one-unit side's R_PTAT is 1.011 to 1.012 times (kT/q) ln 8 at -40 C and 1.040 to 1.041
        times at 125 C (0 if the core stalls; the npn's emission coefficient and its temperature
        coefficient give the excess). First falling edge of OUT after the supply reaches 3.0 V:
-       0.002 to 0.104 ms fast, 0.024 to 0.308 ms slow. In fast mode the first settled period
+       0.004 to 0.086 ms fast, 0.028 to 0.333 ms slow. In fast mode the first settled period
        begins 0.12 to 0.22 ms after the supply starts to rise (transfer and supply benches, 20 us
        ramp), because the I_BE loop drives RBE and INT towards the rail while it starts.
-     - ``signoff sim signoff/rieka_duty.toml startup --corner C --at temp=T`` at each point
-       (fast_bias_mv, fast_dvbe_ratio, slow_bias_mv, slow_dvbe_ratio); CI run
+     - CI run, startup bench (fast_bias_mv, fast_dvbe_ratio, slow_bias_mv, slow_dvbe_ratio)
 
 The model's R6 test, which must fail when dV_BE/T is taken as constant, belongs to the model and
 has not been run, and neither has the 200-sample run of R7.

@@ -61,25 +61,23 @@ after the change is stretched.
 ## Results
 
 All figures come from schematic simulations with estimated wire loads; nothing is extracted yet.
-"CI run" is `make test` on a clean clone of main (`signoff run signoff/rieka_duty.toml`, corners
-tt, ss_cold and ff_hot) at the commit "Whole-circuit benches at 0.1 us steps"; "bench runs" are
-`signoff sim signoff/rieka_duty.toml BENCH --corner C --at temp=T` at every corner and temperature
-of the row, one run each, made after the benches set trtol=1 again after each `reset` (see
-doc/failures.md); "line run" is `make line`. The pending list in signoff/pending holds every row
-that is not met.
+"CI run" is `bash .ci/run` (`make test`, which runs `signoff run signoff/rieka_duty.toml` at the
+corners tt, ss_cold and ff_hot) on a clean clone of main at the commit "Set trtol again after each
+reset in the benches, ..."; it ended SIGNOFF OPEN. "Line run" is `make line`. The pending list in
+signoff/pending holds every row that is not met.
 
 | figure | specification | result | run |
 |---|---|---|---|
 | duty at 27 °C, tt | 0.38 to 0.50 | 0.436 | CI run, transfer |
 | span, 125 °C less -40 °C | 0.36 to 0.48 | 0.413 (ss_cold), 0.417 (tt), 0.420 (ff_hot) | CI run, transfer |
-| deviation from the best-fit line, fast mode | at most 2.0 °C | 0.054 °C (tt), 0.115 °C (ss_cold), 0.041 °C (ff_hot) | line run and CI run, linearity; the last temperatures of ss_cold and ff_hot from `signoff sim ... line --at temp=...` (see below) |
-| frequency, fast mode | 16 to 48 kHz | 21.7 to 34.1 kHz | bench runs, speed |
-| frequency, slow mode | 2 to 6 kHz | 2.80 to 4.38 kHz | bench runs, speed |
-| slow less fast reading | within 0.3 °C | 0.044 to 0.146 °C | bench runs, speed |
-| pair-averaged mismatch error, 3 sigma | within 1.5 °C | mean -1.03 °C, sigma 1.71 °C over 30 samples (not met) | CI run, mismatch |
-| reading change, 3.0 to 3.6 V | within 0.3 °C | 0.014 to 0.021 °C at 125 °C (CI run); 0.013 to 0.041 °C at -40 °C (bench runs) | CI run and bench runs, supply |
+| deviation from the best-fit line, fast mode | at most 2.0 °C | 0.054 °C (tt), 0.114 °C (ss_cold), 0.041 °C (ff_hot) | CI run, linearity |
+| frequency, fast mode | 16 to 48 kHz | 21.7 to 34.1 kHz | CI run, speed |
+| frequency, slow mode | 2 to 6 kHz | 2.80 to 4.38 kHz | CI run, speed |
+| slow less fast reading | within 0.3 °C | 0.045 to 0.145 °C | CI run, speed |
+| pair-averaged mismatch error, 3 sigma | within 1.5 °C | mean -1.03 °C, sigma 1.71 °C over 30 samples, mean - 3 sigma -6.16 °C (not met) | CI run, mismatch |
+| reading change, 3.0 to 3.6 V | within 0.3 °C | 0.012 to 0.020 °C | CI run, supply |
 | supply current at tt | at most 80 uA | 41.8 uA | CI run, transfer |
-| first edge after 3.0 V, fast / slow | at most 1 ms | 0.002 to 0.104 ms / 0.024 to 0.308 ms | bench runs, startup |
+| first edge after 3.0 V, fast / slow | at most 1 ms | 0.004 to 0.086 ms / 0.028 to 0.333 ms | CI run, startup |
 | PTAT loop phase margin | at least 45° | 50.8 to 62.8° | CI run, stability |
 | I_BE loop phase margin | at least 45° | 91.5 to 103.6° | CI run, stability |
 | logic errors | 0 | 0 at every corner | CI run, logic |
@@ -87,14 +85,11 @@ that is not met.
 
 The project's own rows, from the design review, hold I1 and I2 flat to 0.1 % over INT = 0.9 to
 2.1 V (0.0021 to 0.0113 %), the charge into INT at 2 fC per edge (1.53 to 1.71 fC), the dump
-follower's margin at 45° (64.4 to 65.4°) and its offset at 10 mV (0.19 to 0.20 mV), all met at every corner in the CI run. The pair from the second rising edge after SPEED falls in
-a low phase reads 0.000005 °C from a settled slow-mode pair, while the pair from the first rising
-edge reads 49.9 °C high (bench run, speedchange, tt); hence the rule at the SPEED pin.
-doc/design_review.rst gives each case and its run.
-
-The CI run that these figures come from stopped the linearity deck at its 30-minute limit after
-six of seven temperatures; the seventh was run on its own at ss_cold (125 °C) and ff_hot (97.5 and
-125 °C), and the deck's limit is now 90 minutes.
+follower's margin at 45° (64.4 to 65.4°) and its offset at 10 mV (0.19 to 0.20 mV), and the pair
+after a change of SPEED at 0.3 °C: the pair from the second rising edge after SPEED falls in a
+low phase reads 0.000005 °C from a settled slow-mode pair, while the pair from the first rising
+edge reads 49.9 °C high (speedchange, tt); hence the rule at the SPEED pin. All are met in the CI
+run. doc/design_review.rst gives each case of the review and its run.
 
 The reading line in circuit/reading.inc has a slope of 0.002529 per °C and puts 27 °C at a duty
 of 0.43596 (line run, tt, 3.3 V).
@@ -104,30 +99,32 @@ of 0.43596 (line run, tt, 3.3 V).
 Each fault is a patch in tests/faults/ that the sign-off applies to a copy. A Miller capacitor of
 the PTAT amplifier entered at half its width drops stability_ptat to 20 to 35° at every corner,
 and swapped clock phases in the toggle flip-flop give 8 logic errors at every corner (runs on
-patched copies with `signoff sim`). Two earlier faults, the Miller capacitor left out and CHOP
-taken from the undelayed tap, crash their runs instead of failing a figure; they stay in as
-listed misses in signoff/pending.
+patched copies with `signoff sim`); the CI run catches both. Two earlier faults, the Miller
+capacitor left out and CHOP taken from the undelayed tap, crash their runs instead of failing a
+figure; they stay in as listed misses in signoff/pending (2 of 4 faults caught in the CI run).
 
 ### CPU time at tt
 
-Wall time of each bench at tt in the CI run, with eight or more ngspice runs sharing eight cores,
-read from the times at which the runs wrote their files.
+Wall time of each bench at tt in the CI run, with eight ngspice runs sharing eight cores, read
+from the times at which each run started and last wrote its log.
 
 | bench | what it simulates | time |
 |---|---|---|
-| transfer | three fast-mode readings, 360 us each | 12.6 min |
-| linearity | seven fast-mode readings in one deck | 27 min for six readings; the run was stopped at its 30-minute limit, which is now 90 minutes |
-| speed | a fast-mode reading, then 1.3 ms of slow mode | 7 to 9 min (bench runs, six runs sharing the cores) |
-| mismatch | one fast-mode reading per sample | 5.5 to 5.7 min per sample |
-| supply | two fast-mode readings, 420 us each | 11 min at 125 °C with 360 us each (CI run); 5 to 10 min (bench runs) |
-| startup | a 100 us supply ramp, then 0.3 ms fast and up to 1.2 ms slow | 4 to 8 min (bench runs) |
-| speedchange | 200 us fast, then again with SPEED falling and 2 ms in all | 8.4 min (bench run) |
-| stability | a start-up transient and eight .ac runs | under 2 min per temperature |
-| logic | comparator, toggle and phases, eight periods | under 2 min |
+| transfer | three fast-mode readings, 360 us each | 12.9 min |
+| linearity | seven fast-mode readings in one deck | 31.7 min |
+| speed | a fast-mode reading, then 1.3 ms of slow mode | 9.1 min (27 °C) |
+| mismatch | one fast-mode reading per sample | 4.9 to 5.0 min per sample |
+| supply | two fast-mode readings, 420 us each | 10.9 min (125 °C) |
+| startup | a 100 us supply ramp, then 0.3 ms fast and up to 1.2 ms slow | 5.8 min (125 °C) |
+| speedchange | 200 us fast, then again with SPEED falling, 2 ms in all | 9.9 min |
+| stability | a start-up transient and eight .ac runs | 0.5 min (125 °C) |
+| logic | comparator, toggle and phases, eight periods | 0.6 min |
+| edge_charge, follower, mirrors_dc | block runs of the review | 1.4, 0.4 and 0.1 min |
 
 A fast-mode reading takes about 4 minutes, over the 60 s of CPU aimed at; signoff/pending says
 why. The kit's transistor and npn models need steps of 0.1 us or less and trtol=1 to get through
-start-up and the comparator decisions (doc/failures.md).
+start-up and the comparator decisions (doc/failures.md). The whole sign-off took 4240 s for the
+rows and 407 s for the planted faults in the CI run.
 
 
 ## Layout of the project
