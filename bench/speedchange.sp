@@ -1,5 +1,9 @@
 rieka-duty change from fast to slow mode in a low phase
 .include circuit/rieka_duty.spice
+* The npn13G2 and latch models fail to converge on long steps across start-up and comparator
+* decisions; a truncation tolerance of 1 keeps the steps short there. A deck option, so that
+* it holds after each reset of the control section.
+.option trtol=1
 
 * SUPPLY AND PINS
 .param switchtime=1
@@ -13,9 +17,6 @@ cout out 0 1p
 ehalf half 0 vdd 0 0.5
 
 .control
-* The npn13G2 and latch models fail to converge on long steps across start-up and comparator
-* decisions; a truncation tolerance of 1 keeps the steps short there.
-option trtol=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(speed) v(half)
@@ -26,8 +27,6 @@ meas tran lastfall when v(out)=v(half) fall=last
 let change = lastfall + 10e-6
 alterparam switchtime = $&change
 reset
-* reset reloads the circuit with the deck's options only: set the truncation tolerance again
-option trtol=1
 * six rising edges of OUT after the change, in slow mode (about 0.26 ms a period)
 tran 0.1u 2.0m
 wrdata speedchange.txt v(out) v(speed)

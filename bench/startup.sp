@@ -1,5 +1,9 @@
 rieka-duty start-up from a 100 us supply ramp, both speeds
 .include circuit/rieka_duty.spice
+* The npn13G2 and latch models fail to converge on long steps across start-up and comparator
+* decisions; a truncation tolerance of 1 keeps the steps short there. A deck option, so that
+* it holds after each reset of the control section.
+.option trtol=1
 
 * SUPPLY AND PINS
 .param speedlevel={vdd}
@@ -11,9 +15,6 @@ xdut vdd 0 speed out rieka_duty
 cout out 0 1p
 
 .control
-* The npn13G2 and latch models fail to converge on long steps across start-up and comparator
-* decisions; a truncation tolerance of 1 keeps the steps short there.
-option trtol=1
 set wr_singlescale
 set wr_vecnames
 * OUT and the supply for the first edge; the two self-biased loops at the end of each run: the
@@ -25,8 +26,6 @@ tran 0.1u 0.3m
 wrdata startup_fast.txt $measured
 alterparam speedlevel=0
 reset
-* reset reloads the circuit with the deck's options only: set the truncation tolerance again
-option trtol=1
 * the slow run ends at its first falling edge of OUT
 stop when v(vdd) > 3.0 when v(out) < 1.0
 tran 0.1u 1.2m

@@ -1,5 +1,9 @@
 rieka-duty supply change, fast mode at 3.0 and 3.6 V
 .include circuit/rieka_duty.spice
+* The npn13G2 and latch models fail to converge on long steps across start-up and comparator
+* decisions; a truncation tolerance of 1 keeps the steps short there. A deck option, so that
+* it holds after each reset of the control section.
+.option trtol=1
 
 * SUPPLY AND PINS
 .param supply={vdd*0 + 3.0}
@@ -11,9 +15,6 @@ xdut vdd 0 speed out rieka_duty
 cout out 0 1p
 
 .control
-* The npn13G2 and latch models fail to converge on long steps across start-up and comparator
-* decisions; a truncation tolerance of 1 keeps the steps short there.
-option trtol=1
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vsup)
@@ -23,8 +24,6 @@ tran 0.1u 420u
 wrdata supply_3v0.txt v(out) i(vsup)
 alterparam supply=3.6
 reset
-* reset reloads the circuit with the deck's options only: set the truncation tolerance again
-option trtol=1
 tran 0.1u 420u
 wrdata supply_3v6.txt v(out) i(vsup)
 .endc

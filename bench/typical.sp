@@ -1,5 +1,9 @@
 rieka-duty one reading, fast mode
 .include circuit/rieka_duty.spice
+* The npn13G2 and latch models fail to converge on long steps across start-up and comparator
+* decisions; a truncation tolerance of 1 keeps the steps short there. A deck option, so that
+* it holds after each reset of the control section.
+.option trtol=1
 
 * SUPPLY AND PINS
 vsup vsrc 0 pwl(0 0 20u {vdd})
@@ -10,9 +14,6 @@ xdut vdd 0 speed out rieka_duty
 cout out 0 1p
 
 .control
-* The npn13G2 and latch models fail to converge on long steps across start-up and comparator
-* decisions; a truncation tolerance of 1 keeps the steps short there.
-option trtol=1
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vsup)

@@ -33,7 +33,7 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 
 - **The I_BE loop oscillated with the PTAT compensation.** With a 1.35 pF Miller capacitor the I_BE loop swung RBE from 0 to 2.5 V at about 70 kHz, because its feedback factor is about twelve times that of the PTAT loop. Fix: its own Miller capacitor (86 um square, about 11 pF).
 - **Transients stopped with "timestep too small" at start-up and at comparator decisions.** The kit's MOS and npn models failed to converge on any step that landed across a fast event once the step was longer than about 50 ns (seen at -40 °C at 15 to 70 us into start-up, and at the first comparator decisions). Tried without success: trap integration, maxord=2, gmin, npn self-heating off. Fix: every whole-circuit transient is run with at most 50 ns steps, with rshunt=1e12 and itl4=100 in the options. This makes a fast-mode reading cost about 100 s of CPU at tt.
-- **Slow-mode transients stopped with "timestep too small".** With 0.1 us steps and trtol=1, every slow-mode run of the speed bench stopped between 10 and 360 us, the startup bench's slow runs stopped at five of six points, and the 3.6 V supply run stopped 9 to 15 us into start-up at -40 °C (first CI run). Cause: in the bench, not the circuit. Each of these was the second transient of its deck, after `alterparam` and `reset`, and `reset` reloads the circuit with the deck's own options only, so the `option trtol=1` of the control section was lost; the same start-up with the default truncation tolerance stops at the same place in a first run. Fix: every deck sets trtol=1 again after `reset`. Every slow-mode and supply run then goes through: at tt and -40 °C the speed bench gives 23.8 kHz, 3.07 kHz and 0.050 °C between the speeds, and the supply bench 0.015 °C (CI run at the commit "Set trtol again after each reset in the benches, ...").
+- **Slow-mode transients stopped with "timestep too small".** With 0.1 us steps and trtol=1, every slow-mode run of the speed bench stopped between 10 and 360 us, the startup bench's slow runs stopped at five of six points, and the 3.6 V supply run stopped 9 to 15 us into start-up at -40 °C (first CI run). Cause: in the bench, not the circuit. Each of these was the second transient of its deck, after `alterparam` and `reset`, and `reset` reloads the circuit with the deck's own options only, so the `option trtol=1` of the control section was lost; the same start-up with the default truncation tolerance stops at the same place in a first run. Fix: first every deck set trtol=1 again after `reset`; now each whole-circuit deck carries it as a deck option (`.option trtol=1`), which `reset` keeps, and a second run of a deck at -40 °C goes through with it. Every slow-mode and supply run then goes through: at tt and -40 °C the speed bench gives 23.8 kHz, 3.07 kHz and 0.050 °C between the speeds, and the supply bench 0.015 °C (CI run at the commit "Set trtol again after each reset in the benches, ...").
 - **The linearity deck ran over the 30-minute limit of a run.** Seven fast-mode readings in one deck took more than 30 minutes with eight runs sharing the cores, so the sign-off stopped it after six temperatures. Fix: minutes = 90 for that bench.
 - **Both first planted faults crashed instead of failing a figure.** With the Miller capacitor of the PTAT amplifier left out, the loop oscillates through the stability bench's settling transient, which then reports that the I_BE loop has not settled (4 of 6 runs). With CHOP taken from the undelayed tap, the logic run at tt stops with "timestep too small". Both stay in as listed misses; two more faults were added that keep the runs alive: a Miller capacitor entered at half its width (20 to 35 degrees at the six points), and swapped clock phases in the toggle flip-flop.
 - **The speedchange bench never set its switch time.** Its measure of the last falling edge used {vdd/2} inside .control, which ngspice does not evaluate, so the measure failed and alterparam got no value (a unit suffix in the following let was mended to 1e-6). Its first transient, 120 us, also ended before the first falling edge of OUT after start-up (the first edge comes at about 123 us at tt). Fix: the measure compares OUT with a node at half the supply, the first transient runs 200 us, SPEED falls 10 us into the last low phase, and the post-script refuses a run in which OUT was high at the change.
