@@ -175,8 +175,8 @@ def test_fit_line_without_a_temperature_fails(tmp_path):
 
 
 def chopped_gate(damping, start=50e-6, period=30e-6, swaps=4, step=2e-9, frequency=1e6, kick=1e-3):
-    """CHOP toggling every `period` from `start`, and a PB line that answers each swap with a
-    decaying cosine of the given damping ratio (kick volts at the swap), around 2.2 V."""
+    """CHOP toggling every `period` from `start`, OUT toggling with it, and a PB line that answers
+    each swap with a decaying cosine of the given damping ratio (kick volts at the swap), around 2.2 V."""
     time = np.arange(0, start + period * swaps, step)
     swap_times = start + period * np.arange(swaps)
     chop = np.where(np.floor((time - start) / period) % 2 == 0, 3.3, 0.0) * (time >= start)
@@ -186,7 +186,7 @@ def chopped_gate(damping, start=50e-6, period=30e-6, swaps=4, step=2e-9, frequen
         after = time >= swap
         since = time[after] - swap
         pb[after] += kick * np.exp(-damping * omega * since) * np.cos(omega * np.sqrt(1 - damping**2) * since)
-    return {"time": time, "v(xdut.chop)": chop, "v(xdut.pb)": pb}, swap_times
+    return {"time": time, "v(xdut.chop)": chop, "v(out)": chop, "v(xdut.pb)": pb}, swap_times
 
 
 def test_swap_settling_of_a_well_damped_gate_line():

@@ -143,12 +143,9 @@ def swap_settling(table, start, end, level):
     largest excursion from it, and the most reversals: PB passing from above the band to below
     it, or back.
     """
-    time, pb, chop = table["time"], table["v(xdut.pb)"], table["v(xdut.chop)"]
+    time, pb, chop, out = table["time"], table["v(xdut.pb)"], table["v(xdut.chop)"], table["v(out)"]
     swaps = np.sort(np.concatenate((crossings(time, chop, level, True), crossings(time, chop, level, False))))
-    edges = swaps
-    if "v(out)" in table:
-        out = table["v(out)"]
-        edges = np.sort(np.concatenate((swaps, crossings(time, out, level, True), crossings(time, out, level, False))))
+    edges = np.sort(np.concatenate((swaps, crossings(time, out, level, True), crossings(time, out, level, False))))
     inside = swaps[(swaps >= start) & (swaps < end)]
     if len(inside) < 2:
         raise Unreadable(f"CHOP changed {len(inside)} times in the pair, and a pair holds 2 swaps")
