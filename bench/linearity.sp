@@ -4,22 +4,17 @@ rieka-duty linearity, fast mode at seven temperatures
 * decisions; a truncation tolerance of 1 keeps the steps short there. A deck option, so that
 * it holds after each reset of the control section.
 .option trtol=1
-
-* SUPPLY AND PINS
-vsup vsrc 0 pwl(0 0 20u {vdd})
-rsup vsrc vdd 1
-vspeed fast 0 pwl(0 0 20u {vdd})
-rspeed fast speed 1k
-xdut vdd 0 speed out rieka_duty
-cout out 0 1p
+.include bench/pins.inc
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vsup)
+save v(out) i(vsup) v(enough)
+stop when v(enough) > 0.5
 foreach celsius -40 -12.5 15 42.5 70 97.5 125
   option temp=$celsius
-  tran 0.1u 360u
+  tran 0.1u 1m
+  rusage all
   wrdata linearity_{$celsius}.txt v(out) i(vsup)
 end
 .endc

@@ -4,31 +4,25 @@ rieka-duty change from fast to slow mode in a low phase
 * decisions; a truncation tolerance of 1 keeps the steps short there. A deck option, so that
 * it holds after each reset of the control section.
 .option trtol=1
-
-* SUPPLY AND PINS
-.param switchtime=1
-vsup vsrc 0 pwl(0 0 20u {vdd})
-rsup vsrc vdd 1
-vspeed mode 0 pwl(0 0 20u {vdd} {switchtime} {vdd} {switchtime + 5n} 0)
-rspeed mode speed 1k
-xdut vdd 0 speed out rieka_duty
-cout out 0 1p
-* half the supply, the threshold of the edge measure (a .control measure reads no parameter)
-ehalf half 0 vdd 0 0.5
+.include bench/pins.inc
+.param speedafter=0
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) v(speed) v(half)
-* Fast mode until the oscillator has settled; SPEED then falls 10 us after the last falling edge
-* of OUT, in the low phase with INT near 1.6 V (low phase about 18 us at 27 C)
-tran 0.1u 200u
+save v(out) v(speed) v(half) v(rise6) v(rise11)
+* Fast mode until the oscillator has settled; SPEED then falls 10 us after the falling edge of OUT
+* ahead of its sixth rising edge, in the low phase with INT near 1.6 V (low phase about 18 us at 27 C)
+stop when v(rise6) > 0.5
+tran 0.1u 1m
 meas tran lastfall when v(out)=v(half) fall=last
 let change = lastfall + 10e-6
 alterparam switchtime = $&change
 reset
 * six rising edges of OUT after the change, in slow mode (about 0.26 ms a period)
-tran 0.1u 2.0m
+stop when v(rise11) > 0.5
+tran 0.1u 4m
+rusage all
 wrdata speedchange.txt v(out) v(speed)
 .endc
 .end

@@ -4,27 +4,22 @@ rieka-duty supply change, fast mode at 3.0 and 3.6 V
 * decisions; a truncation tolerance of 1 keeps the steps short there. A deck option, so that
 * it holds after each reset of the control section.
 .option trtol=1
-
-* SUPPLY AND PINS
-.param supply={vdd*0 + 3.0}
-vsup vsrc 0 pwl(0 0 20u {supply})
-rsup vsrc vdd 1
-vspeed fast 0 pwl(0 0 20u {supply})
-rspeed fast speed 1k
-xdut vdd 0 speed out rieka_duty
-cout out 0 1p
+.include bench/pins.inc
+.param supply=3.0
 
 .control
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vsup)
-* 420 us: at ss and -40 C with 3.6 V the first settled edge comes at about 217 us and a period
-* takes 55 us (the thresholds scale with the supply), and a pair from the third rising edge must fit
-tran 0.1u 420u
+save v(out) i(vsup) v(enough)
+stop when v(enough) > 0.5
+tran 0.1u 1m
+rusage all
 wrdata supply_3v0.txt v(out) i(vsup)
 alterparam supply=3.6
 reset
-tran 0.1u 420u
+stop when v(enough) > 0.5
+tran 0.1u 1m
+rusage all
 wrdata supply_3v6.txt v(out) i(vsup)
 .endc
 .end

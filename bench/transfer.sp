@@ -4,14 +4,7 @@ rieka-duty transfer, fast mode at -40, 27 and 125 C
 * decisions; a truncation tolerance of 1 keeps the steps short there. A deck option, so that
 * it holds after each reset of the control section.
 .option trtol=1
-
-* SUPPLY AND PINS
-vsup vsrc 0 pwl(0 0 20u {vdd})
-rsup vsrc vdd 1
-vspeed fast 0 pwl(0 0 20u {vdd})
-rspeed fast speed 1k
-xdut vdd 0 speed out rieka_duty
-cout out 0 1p
+.include bench/pins.inc
 
 .control
 set wr_singlescale
@@ -26,15 +19,13 @@ set measured = ( $measured v(xdut.xconv.xfront.n1) v(xdut.xconv.xfront.n9) v(xdu
 set measured = ( $measured @n.xdut.xconv.xfront.xmu1.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.xmc1.nsg13_hv_pmos[vdss] )
 set measured = ( $measured @n.xdut.xconv.xfront.xmu9.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.xmc9.nsg13_hv_pmos[vdss] )
 set measured = ( $measured @n.xdut.xconv.xfront.xmu10.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.xmc10.nsg13_hv_pmos[vdss] )
-save $measured
-option temp=-40
-tran 0.1u 360u
-wrdata transfer_m40.txt $measured
-option temp=27
-tran 0.1u 360u
-wrdata transfer_27.txt $measured
-option temp=125
-tran 0.1u 360u
-wrdata transfer_125.txt $measured
+save $measured v(enough)
+stop when v(enough) > 0.5
+foreach celsius -40 27 125
+  option temp=$celsius
+  tran 0.1u 1m
+  rusage all
+  wrdata transfer_{$celsius}.txt $measured
+end
 .endc
 .end

@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import pair  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
+SLOPE = 2.5e-3
 
 
 def square(highs, lows, vdd=3.3, edge=2e-9, step=1e-7, lead=5e-6):
@@ -25,7 +26,7 @@ def square(highs, lows, vdd=3.3, edge=2e-9, step=1e-7, lead=5e-6):
 
 def test_pair_of_a_known_duty():
     time, out = square([12e-6] * 6, [18e-6] * 6)
-    duty, frequency, start, end = pair.pair(time, out, 1.65)
+    duty, frequency, start, end = pair.pair(time, out, 1.65, SLOPE)
     assert duty == pytest.approx(0.4, abs=1e-6)
     assert frequency == pytest.approx(1 / 30e-6, rel=1e-6)
     assert end - start == pytest.approx(60e-6, rel=1e-6)
@@ -34,26 +35,47 @@ def test_pair_of_a_known_duty():
 def test_pair_averages_two_unequal_periods():
     highs, lows = [10e-6, 14e-6] * 3, [20e-6, 12e-6] * 3
     time, out = square(highs, lows)
-    duty = pair.pair(time, out, 1.65)[0]
+    duty = pair.pair(time, out, 1.65, SLOPE)[0]
     assert duty == pytest.approx((10 + 14) / (30 + 26), abs=1e-6)
 
 
 def test_inverted_output_reads_the_complement():
     time, out = square([12e-6] * 6, [18e-6] * 6)
-    duty = pair.pair(time, 3.3 - out, 1.65)[0]
+    duty = pair.pair(time, 3.3 - out, 1.65, SLOPE)[0]
     assert duty == pytest.approx(0.6, abs=1e-6)
+
+
+def test_an_unsettled_run_fails_either_way():
+    # the duty of each pair steps by 0.02 C at 2.5e-3 per C, twice the settling band
+    for sign in (1, -1):
+        duties = 0.4 + sign * SLOPE * 0.01 * np.arange(8)
+        time, out = square(duties * 30e-6, (1 - duties) * 30e-6)
+        with pytest.raises(pair.Unreadable, match="not settled"):
+            pair.pair(time, out, 1.65, SLOPE)
+        # the same drift passes a band twice as wide; the last period has no rising edge after it
+        assert pair.pair(time, out, 1.65, SLOPE * 2.1)[0] == pytest.approx(duties[-3:-1].mean(), abs=1e-6)
+
+
+def test_the_settling_check_compares_the_last_two_separate_pairs():
+    # a false first period, then settled ones: five rising edges after it are needed
+    highs, lows = [2e-6] + [12e-6] * 4, [100e-6] + [18e-6] * 4
+    time, out = square(highs, lows)
+    with pytest.raises(pair.Unreadable, match="not settled"):
+        pair.pair(time, out, 1.65, SLOPE)
+    time, out = square(highs + [12e-6], lows + [18e-6])
+    assert pair.pair(time, out, 1.65, SLOPE)[0] == pytest.approx(0.4, abs=1e-6)
 
 
 def test_too_few_edges_fail():
     time, out = square([12e-6] * 3, [18e-6] * 3)
     with pytest.raises(pair.Unreadable):
-        pair.pair(time, out, 1.65)
+        pair.pair(time, out, 1.65, SLOPE)
 
 
 def test_flat_output_fails():
     time = np.linspace(0, 1e-4, 1000)
     with pytest.raises(pair.Unreadable):
-        pair.pair(time, np.full_like(time, 3.3), 1.65)
+        pair.pair(time, np.full_like(time, 3.3), 1.65, SLOPE)
 
 
 def test_fit_finds_a_planted_deviation_in_both_orders():
@@ -119,7 +141,7 @@ def test_ngspice_waveform_of_a_known_duty(tmp_path):
     (tmp_path / "known_duty.sp").write_text(deck)
     subprocess.run(["ngspice", "-b", "known_duty.sp"], cwd=tmp_path, check=True, capture_output=True, timeout=120)
     table = pair.load(tmp_path / "typical.txt")
-    duty, frequency = pair.pair(table["time"], table["v(out)"], 1.65)[:2]
+    duty, frequency = pair.pair(table["time"], table["v(out)"], 1.65, SLOPE)[:2]
     assert duty == pytest.approx(0.35, abs=2e-4)
     assert frequency == pytest.approx(25e3, rel=1e-4)
     supply = -pair.mean_between(table["time"], table["i(vsup)"], 0, 200e-6)
@@ -209,3 +231,4 @@ def test_swap_settling_needs_swaps_in_the_pair():
     table, swaps = chopped_gate(0.9)
     with pytest.raises(pair.Unreadable):
         pair.swap_settling(table, 0.0, swaps[0] - 1e-6, 1.65)
+

@@ -11,7 +11,10 @@ TEMPERATURES = pair.LINEARITY_TEMPERATURES
 
 def write(runs, vdd, target):
     """runs holds one folder per temperature, named as signoff names them (tt_temp_-40.0)."""
-    duty = {temp: pair.duty_of(Path(runs) / f"tt_temp_{float(temp)}", "typical", vdd)[0] for temp in TEMPERATURES + [27]}
+    # the line in use sets the settling check of each pair
+    settle_slope = pair.line()[0]
+    duty = {temp: pair.duty_of(Path(runs) / f"tt_temp_{float(temp)}", "typical", vdd, settle_slope)[0]
+            for temp in TEMPERATURES + [27]}
     slope, offset, deviation = pair.fit(TEMPERATURES, [duty[temp] for temp in TEMPERATURES])
     nominal = duty[27]
     Path(target).write_text(

@@ -11,8 +11,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 LINE = ROOT / "circuit" / "reading.inc"
 
-# a reading starts no earlier than this rising edge of OUT
-FIRST_PAIR_EDGE = 3
+# two pairs in a row must read the same to this, in C, or the run ended before OUT settled
+SETTLED_C = 0.01
 
 # the seven temperatures of the linearity deck and of the reading line
 LINEARITY_TEMPERATURES = [-40, -12.5, 15, 42.5, 70, 97.5, 125]
@@ -51,21 +51,30 @@ def crossings(time, value, level, rising):
     return time[index] + share * (time[index + 1] - time[index])
 
 
-def pair(time, out, level, first=FIRST_PAIR_EDGE):
-    """The last complete pair of periods that starts at a rising edge of OUT, from edge `first` on.
-
-    Returns (duty, frequency in Hz, start, end).
-    """
+def pairs(time, out, level):
+    """Every pair of periods of OUT that starts at a rising edge, as (duty, frequency in Hz, start, end)."""
     rises = crossings(time, out, level, True)
     falls = crossings(time, out, level, False)
-    if len(rises) < first + 2:
-        raise Unreadable(f"OUT rose {len(rises)} times, and a pair from rising edge {first} needs {first + 2}")
-    start, middle, end = rises[-3], rises[-2], rises[-1]
-    high = [fall - rise for rise, stop in ((start, middle), (middle, end))
-            for fall in falls[(falls > rise) & (falls < stop)]]
-    if len(high) != 2:
-        raise Unreadable(f"the pair from {start:.4g} s to {end:.4g} s holds {len(high)} falling edges, not 2")
-    return sum(high) / (end - start), 2 / (end - start), start, end
+    found = []
+    for start, middle, end in zip(rises, rises[1:], rises[2:]):
+        high = [falls[(falls > rise) & (falls < stop)] for rise, stop in ((start, middle), (middle, end))]
+        if [len(fall) for fall in high] != [1, 1]:
+            raise Unreadable(f"the pair from {start:.4g} s to {end:.4g} s holds {sum(map(len, high))} falling edges, not 2")
+        duty = (high[0][0] - start + high[1][0] - middle) / (end - start)
+        found.append((duty, 2 / (end - start), start, end))
+    return found
+
+
+def pair(time, out, level, slope):
+    """The last pair of OUT, once the pair just before it, over the two periods ahead, reads the same
+    to SETTLED_C at `slope` (duty per C). Returns (duty, frequency in Hz, start, end)."""
+    found = pairs(time, out, level)
+    if len(found) < 3:
+        raise Unreadable(f"two pairs in a row need 5 rising edges of OUT, and the run holds {len(found)} pairs")
+    last, before = found[-1], found[-3]
+    if abs(last[0] - before[0]) > SETTLED_C * abs(slope):
+        raise Unreadable(f"the last two pairs differ by {(last[0] - before[0]) / slope:.3g} C, so OUT had not settled")
+    return last
 
 
 def mean_between(time, value, start, end):
@@ -104,14 +113,14 @@ def name_of(temperature):
     return f"{temperature:g}".replace("-", "m").replace(".", "p")
 
 
-def duty_of(folder, stem, vdd, first=FIRST_PAIR_EDGE):
+def duty_of(folder, stem, vdd, slope):
     table = load(Path(folder) / f"{stem}.txt")
-    return pair(table["time"], table["v(out)"], vdd / 2, first)
+    return pair(table["time"], table["v(out)"], vdd / 2, slope)
 
 
-def supply_of(folder, stem, vdd):
+def supply_of(folder, stem, vdd, slope):
     table = load(Path(folder) / f"{stem}.txt")
-    duty, frequency, start, end = pair(table["time"], table["v(out)"], vdd / 2)
+    duty, frequency, start, end = pair(table["time"], table["v(out)"], vdd / 2, slope)
     return -mean_between(table["time"], table["i(vsup)"], start, end)
 
 
@@ -180,21 +189,21 @@ def stack_margin(table, start, end):
     return float(min(np.min(margin[keep]) for margin in margins))
 
 
-def transfer_details(folder, vdd):
+def transfer_details(folder, vdd, slope):
     """PB's settling after the swaps (review case R1) and the front end's headroom (case R4),
     over the transfer bench's three temperatures."""
     settle, excursion, reversals, margin = 0.0, 0.0, 0, math.inf
-    for name in ("m40", "27", "125"):
+    for name in ("-40", "27", "125"):
         table = load(Path(folder) / f"transfer_{name}.txt")
         for needed in ("v(xdut.pb)", "v(xdut.chop)", "v(vdd)"):
             if needed not in table:
                 raise Unreadable(f"transfer_{name}.txt has no column {needed}")
-        duty, frequency, start, end = pair(table["time"], table["v(out)"], vdd / 2)
+        duty, frequency, start, end = pair(table["time"], table["v(out)"], vdd / 2, slope)
         one_settle, one_excursion, one_reversals = swap_settling(table, start, end, vdd / 2)
         settle, excursion = max(settle, one_settle), max(excursion, one_excursion)
         reversals = max(reversals, one_reversals)
         margin = min(margin, stack_margin(table, start, end))
-        if name == "m40":
+        if name == "-40":
             keep = (table["time"] >= start) & (table["time"] <= end)
             cold = [float(np.mean(table[f"v(xdut.xconv.{line})"][keep])) for line in ("eight", "one")]
     return [("pb_settle_us", settle * 1e6), ("pb_excursion_mv", excursion * 1e3),
@@ -248,32 +257,30 @@ def after_change(folder, vdd, stem="speedchange"):
 
 def figures(bench, folder, vdd):
     """The figures of one bench run, as (name, value) pairs."""
-    if bench in ("speed", "supply", "mismatch", "typical", "speedchange"):
-        slope, offset, nominal = line()
+    slope, offset, nominal = line()
     if bench == "transfer":
-        runs = [duty_of(folder, f"transfer_{name}", vdd)[:2] for name in ("m40", "27", "125")]
+        runs = [duty_of(folder, f"transfer_{name}", vdd, slope)[:2] for name in ("-40", "27", "125")]
         (cold, cold_hz), (room, room_hz), (hot, hot_hz) = runs
         # f = M(1-M)(I1+I2)/(C dV), so f/(M(1-M)) follows the total current I1+I2
         total = [frequency / (duty * (1 - duty)) for duty, frequency in runs]
         return [("duty_cold", cold), ("duty_room", room), ("duty_hot", hot), ("span", hot - cold),
-                ("supply_ua", supply_of(folder, "transfer_27", vdd) * 1e6),
+                ("supply_ua", supply_of(folder, "transfer_27", vdd, slope) * 1e6),
                 ("khz_cold", cold_hz / 1e3), ("khz_room", room_hz / 1e3), ("khz_hot", hot_hz / 1e3),
-                ("total_change_pct", (max(total) - min(total)) / total[1] * 100)] + transfer_details(folder, vdd)
+                ("total_change_pct", (max(total) - min(total)) / total[1] * 100)] + transfer_details(folder, vdd, slope)
     if bench == "linearity":
         temperatures = LINEARITY_TEMPERATURES
-        duties = [duty_of(folder, f"linearity_{temp:g}", vdd)[0] for temp in temperatures]
+        duties = [duty_of(folder, f"linearity_{temp:g}", vdd, slope)[0] for temp in temperatures]
         fitted_slope, fitted_offset, deviation = fit(temperatures, duties)
         named = [(f"duty_{name_of(temp)}", duty) for temp, duty in zip(temperatures, duties)]
         return named + [("deviation_c", deviation), ("slope", fitted_slope), ("offset", fitted_offset)]
     if bench == "speed":
-        fast, fast_hz = duty_of(folder, "speed_fast", vdd)[:2]
-        # the first slow high phase charges C_slow from 0 V, so the pair from the second rising edge is settled
-        slow, slow_hz = duty_of(folder, "speed_slow", vdd, first=1)[:2]
+        fast, fast_hz = duty_of(folder, "speed_fast", vdd, slope)[:2]
+        slow, slow_hz = duty_of(folder, "speed_slow", vdd, slope)[:2]
         return [("fast_khz", fast_hz / 1e3), ("slow_khz", slow_hz / 1e3),
                 ("difference_c", reading(slow, slope, offset) - reading(fast, slope, offset))]
     if bench == "supply":
-        low = duty_of(folder, "supply_3v0", 3.0)[0]
-        high = duty_of(folder, "supply_3v6", 3.6)[0]
+        low = duty_of(folder, "supply_3v0", 3.0, slope)[0]
+        high = duty_of(folder, "supply_3v6", 3.6, slope)[0]
         return [("change_c", reading(high, slope, offset) - reading(low, slope, offset))]
     if bench == "startup":
         found = []
@@ -283,15 +290,15 @@ def figures(bench, folder, vdd):
             found += loops_at_end(folder, f"startup_{speed}", speed)
         return found
     if bench == "mismatch":
-        duty = duty_of(folder, "mismatch", vdd)[0]
+        duty = duty_of(folder, "mismatch", vdd, slope)[0]
         return [("duty", duty), ("error_c", reading(duty, slope, offset) - reading(nominal, slope, offset))]
     if bench == "speedchange":
         return [(f"{name}_c", difference / slope) for name, difference in after_change(folder, vdd)]
     if bench == "line":
-        duty, frequency = duty_of(folder, "typical", vdd)[:2]
+        duty, frequency = duty_of(folder, "typical", vdd, slope)[:2]
         return [("duty", duty), ("frequency_khz", frequency / 1e3)]
     if bench == "typical":
-        duty, frequency = duty_of(folder, "typical", vdd)[:2]
+        duty, frequency = duty_of(folder, "typical", vdd, slope)[:2]
         return [("duty", duty), ("reading_c", reading(duty, slope, offset)), ("frequency_khz", frequency / 1e3)]
     raise Unreadable(f"no bench named {bench}")
 

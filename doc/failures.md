@@ -38,3 +38,4 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **Both first planted faults crashed instead of failing a figure.** With the Miller capacitor of the PTAT amplifier left out, the loop oscillates through the stability bench's settling transient, which then reports that the I_BE loop has not settled (4 of 6 runs). With CHOP taken from the undelayed tap, the logic run at tt stops with "timestep too small". Both stay in as listed misses; two more faults were added that keep the runs alive: a Miller capacitor entered at half its width (20 to 35 degrees at the six points), and swapped clock phases in the toggle flip-flop.
 - **The speedchange bench never set its switch time.** Its measure of the last falling edge used {vdd/2} inside .control, which ngspice does not evaluate, so the measure failed and alterparam got no value (a unit suffix in the following let was mended to 1e-6). Its first transient, 120 us, also ended before the first falling edge of OUT after start-up (the first edge comes at about 123 us at tt). Fix: the measure compares OUT with a node at half the supply, the first transient runs 200 us, SPEED falls 10 us into the last low phase, and the post-script refuses a run in which OUT was high at the change.
 - **Bench runs read a stale netlist.** `signoff sim` reads build/netlist/ as it stands, and a bias netlist written from a trial schematic (a weaker kick) was still there after the schematic was put back, so the first per-corner runs of the mended benches simulated that trial bias cell. Their figures were dropped; the documented ones come from the CI run, which netlists from source. Fix: `make netlist` before any `signoff sim` run.
+- **A looser relative tolerance broke slow-mode start-up.** With reltol=1e-3 a fast-mode reading at tt took 80 s of CPU against 137 s, and the pairs moved by under 1e-6 of duty, but the slow-mode start-up stopped with "timestep too small" at 15 us (tt, 27 °C) and the speedchange run at 505 us, both in the npn13G2 of the front end; reltol=3e-4 stopped at 234 us. Fix: none in the benches; every run keeps reltol=1e-4, and the cost of a reading is cut by ending each run on a count of OUT edges instead.
