@@ -11,7 +11,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home
 SIM := build/signoff/rieka_duty.sim
 
-.PHONY: all netlist typical line sweep mismatch r5 model datasheet test
+.PHONY: all netlist typical line sweep mismatch crossed r5 model datasheet test
 all: netlist
 
 # NETLISTS
@@ -40,14 +40,26 @@ line: netlist
 sweep: netlist
 	@mkdir -p runs
 	-signoff sim $(CONFIG) linearity speed --corner tt ss_cold ff_hot
-	cp $(SIM).linearity+speed/spec/values.csv runs/sweep.csv
+	$(PYTHON) tools/stamp.py $(SIM).linearity+speed/spec/values.csv runs/sweep.csv
 	@echo "written runs/sweep.csv"
 
 mismatch: netlist
 	@mkdir -p runs
 	-signoff sim $(CONFIG) mismatch --corner tt --samples 200
-	cp $(SIM).mismatch/spec/values.csv runs/mismatch.csv
+	$(PYTHON) tools/stamp.py $(SIM).mismatch/spec/values.csv runs/mismatch.csv
 	@echo "written runs/mismatch.csv"
+
+# CROSSED CORNERS
+# Each block's shortest bench once at the crossings of process, supply, temperature and passives;
+# failures are kept in the table
+CROSSED := ss_3v0_hot ff_3v0_hot ff_3v6_cold ss_cold_bcs ff_hot_wcs
+CROSSED_BENCHES := stability mirrors_dc follower edge_charge logic typical
+CROSSED_SIM := build/signoff/crossed.sim.$(subst $(eval) ,+,$(CROSSED_BENCHES))
+crossed: netlist
+	@mkdir -p runs
+	-signoff sim bench/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) | tee runs/crossed.log
+	$(PYTHON) tools/stamp.py $(CROSSED_SIM)/spec/values.csv runs/crossed.csv
+	@echo "written runs/crossed.csv and runs/crossed.log"
 
 # REVIEW RUN R5
 # The PTAT converter on its own, then on a copy with 1 mV planted in the amplifier's output mirror

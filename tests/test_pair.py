@@ -232,3 +232,21 @@ def test_swap_settling_needs_swaps_in_the_pair():
     with pytest.raises(pair.Unreadable):
         pair.swap_settling(table, 0.0, swaps[0] - 1e-6, 1.65)
 
+
+def test_stamp_adds_the_commit_to_every_row(tmp_path):
+    import stamp
+    source = tmp_path / "values.csv"
+    source.write_text("row,where,value,unit,netlist\nspan,tt,0.41,,schematic\nspan,ff_hot,0.42,,schematic\n")
+    assert stamp.stamp(source, tmp_path / "out.csv", "abc123") == 2
+    lines = (tmp_path / "out.csv").read_text().splitlines()
+    assert lines == ["row,where,value,unit,netlist,commit", "span,tt,0.41,,schematic,abc123",
+                     "span,ff_hot,0.42,,schematic,abc123"]
+
+
+def test_stamp_of_a_missing_or_empty_table_fails(tmp_path):
+    import stamp
+    with pytest.raises(OSError):
+        stamp.stamp(tmp_path / "absent.csv", tmp_path / "out.csv", "abc123")
+    (tmp_path / "empty.csv").write_text("")
+    with pytest.raises(ValueError):
+        stamp.stamp(tmp_path / "empty.csv", tmp_path / "out.csv", "abc123")
