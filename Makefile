@@ -3,6 +3,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
+# KLayout's Python module
+KPYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CONFIG := signoff/rieka_duty.toml
 CELLS := frontend chopper amplifier mirrors integrator comparator toggle phases bias
@@ -10,9 +12,10 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home
 SIM := build/signoff/rieka_duty.sim
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist typical line sweep mismatch r5 model datasheet test
-all: netlist
+.PHONY: all netlist layout picture typical line sweep mismatch r5 model datasheet test
+all: netlist layout
 
 # NETLISTS
 netlist: $(NETLISTS)
@@ -25,6 +28,22 @@ build/netlist/%.spice: cells/%.sch
 	HOME=$(abspath $(XSCHEM_HOME)) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/netlist -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# LAYOUT
+# Magic leaves EXTBlock out of its rppd, so extblock.py adds it to the GDS.
+layout: build/layout/frontend.gds
+
+build/layout/frontend.gds: layout/frontend.tcl layout/extblock.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/frontend.tcl > build/layout/frontend.log 2>&1 \
+	  || { tail -20 build/layout/frontend.log; exit 1; }
+	@grep -q '^FEEDBACK 0' build/layout/frontend.log || { grep -A5 '^FEEDBACK' build/layout/frontend.log; exit 1; }
+	$(KPYTHON) layout/extblock.py build/layout/frontend.magic.gds $@
+
+picture: doc/frontend.png
+
+doc/frontend.png: build/layout/frontend.gds layout/picture.py
+	$(KPYTHON) layout/picture.py $< $@
 
 # MAIN JOB
 typical: netlist
@@ -63,6 +82,7 @@ model datasheet:
 	@echo "make $@: the Python model and the datasheet are not built yet (listed in signoff/pending)"; exit 1
 
 # TESTS
-test: netlist
+test: netlist layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; echo "--- signoff/pending"; cat signoff/pending; exit $$status
+	signoff run signoff/frontend.toml; front=$$?; signoff run $(CONFIG); status=$$?; \
+	  echo "--- signoff/pending"; cat signoff/pending; exit $$(( status > front ? status : front ))

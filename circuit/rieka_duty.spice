@@ -21,7 +21,7 @@ xccvbe  CMB PBA cap_cmim w=86u l=86u
 * MIRRORS
 xmirror VDD VSS PB RBE COPY PC NC PHASE PHASEB IBD INT mirrors
 
-xwires  VSS PG PC NC PB RBE COPY EIGHT ONE SA TA SB TB INA INB VBE converter_wires
+xwires  VSS NC PB INA INB VBE converter_wires
 .ends converters
 
 .subckt rieka_duty VDD VSS SPEED OUT

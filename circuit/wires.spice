@@ -1,19 +1,8 @@
 * estimated wire loads of the unrouted blocks, to VSS
 
-.subckt converter_wires VSS PG PC NC PB RBE COPY EIGHT ONE SA TA SB TB INA INB VBE
+.subckt converter_wires VSS NC PB INA INB VBE
 
-* FRONTEND
-* gate lines run the length of the unit array
-xpg     PG VSS cparasitic c=120f
-xpc     PC VSS cparasitic c=150f
-xeight  EIGHT VSS cparasitic c=40f
-xone    ONE VSS cparasitic c=40f
-xcopy   COPY VSS cparasitic c=60f
-xsa     SA VSS cparasitic c=30f
-xsb     SB VSS cparasitic c=30f
-xta     TA VSS cparasitic c=40f
-xtb     TB VSS cparasitic c=40f
-xrbe    RBE VSS cparasitic c=60f
+* The front end is drawn, and its wiring comes with its extracted netlist.
 
 * CHOPPER AND AMPLIFIERS
 xina    INA VSS cparasitic c=20f
