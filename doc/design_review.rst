@@ -86,6 +86,19 @@ Cases
      - Shown by its own bench, DUMP alone and in the gap with 6 pF and 48 pF behind the gates.
      - ``follower`` bench, at least 45 degrees at every corner (project row
        stability_follower), and its offset (follower_offset).
+   * - R13
+     - major
+     - signoff's netlist of the drawn front end writes each npn13G2 with its nx only, so the
+       kit's default selft=1 returns, and it keeps the 28 VSS-tied dummy npns of the array's
+       ring. Both stopped the schematic's operating point before, and LVS passes either way (S4 of
+       the second review).
+     - None needed in the netlist: run on a copy before the array was drawn (schematic with the
+       default self-heating and 28 dummies) and then on the extraction, the operating point is
+       found at tt, ss_cold and ff_hot at 27 C (after one NaN warning from the thermal limiter and
+       dynamic gmin stepping) and at ss_cold at -40 C. Rows are judged on signoff's own
+       extraction; there is no ``extracted`` key.
+     - ``function_drawn`` (signoff/frontend.toml), and every whole-circuit row, which now
+       simulates the extracted front end.
 
 Results
 -------
@@ -164,6 +177,12 @@ on a clean clone of main at the commit "Set trtol again after each reset in the 
        begins 0.12 to 0.22 ms after the supply starts to rise (transfer and supply benches, 20 us
        ramp), because the I_BE loop drives RBE and INT towards the rail while it starts.
      - CI run, startup bench (fast_bias_mv, fast_dvbe_ratio, slow_bias_mv, slow_dvbe_ratio)
+   * - R13
+     - Operating point found everywhere it was tried. Extracted front end, 27 C: duty 0.4359
+       (tt), 0.4322 (ss_cold), 0.4382 (ff_hot); ss_cold at -40 C: 0.2639, reading -40.99 C. The
+       schematic copy with selft=1 and 28 dummies gave 0.4359 at tt and 0.2639 at ss_cold, -40 C.
+     - ``signoff sim signoff/frontend.toml typical --corner tt`` (and ss_cold, ff_hot, and
+       ss_cold with ``--at temp=-40``)
 
 The model's R6 test, which must fail when dV_BE/T is taken as constant, belongs to the model and
 has not been run, and neither has the 200-sample run of R7.

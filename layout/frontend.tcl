@@ -1,5 +1,3 @@
-# Run from the project root: magic -dnull -noconsole -rcfile <kit magicrc> layout/frontend.tcl
-
 proc um {value} { return [format "%.3fum" [expr {round($value * 200) / 200.0}]] }
 
 proc rect {type x1 y1 x2 y2} {
@@ -31,7 +29,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# place a cell with its lower left corner at x y
+# place a cell with its lower left corner at x y, as Magic sees that corner
 proc put {cell x y {orientation 0}} {
     box [um $x] [um $y] [um $x] [um $y]
     getcell $cell $orientation
@@ -56,6 +54,8 @@ foreach {name device parameters} {
 }
 
 # FLOORPLAN
+# Magic's box of a cell leaves out the implants, so the npn13G2 is placed by its corner at
+# (-3.28, -3.26) from its origin and the rppd by its poly at (-1.5, -63.63).
 set npnx 10.0;  set npny 82.2;  set npnpitchx 6.7;  set npnpitchy 7.11
 set resx 92.0;  set resy 100.0; set respitch 4.0
 set unitx 20.0; set unity 216.0; set unitpitch 23.0

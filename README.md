@@ -42,7 +42,9 @@ off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 
 Other targets: `make line` fits the reading line at typical in fast mode into circuit/reading.inc,
 `make sweep` and `make mismatch` write long runs to runs/ as CSV, `make r5` repeats review case R5, and `make netlist` writes the
-cell netlists to build/netlist/. `make model` and `make datasheet` are not built yet.
+cell netlists to build/netlist/. `make layout` draws the front end with Magic into
+build/layout/frontend.gds, and `make picture` draws doc/frontend.png from it with KLayout.
+`make model` and `make datasheet` are not built yet.
 
 ## Pins
 
@@ -60,7 +62,12 @@ after the change is stretched.
 
 ## Results
 
-All figures come from schematic simulations with estimated wire loads; nothing is extracted yet.
+The figures in the table come from schematic simulations with estimated wire loads, made before
+the front end was drawn, except function_drawn, which simulates the extracted front end with
+the other blocks as schematics. Since the front end was drawn, every whole-circuit row of
+signoff/rieka_duty.toml simulates its extracted netlist, and the next CI run replaces these
+figures. "Front-end run" is `signoff sim signoff/frontend.toml typical --corner C` for each
+corner, on the commit "Drawn front end: Magic script, EXTBlock step, ...".
 "CI run" is `bash .ci/run` (`make test`, which runs `signoff run signoff/rieka_duty.toml` at the
 corners tt, ss_cold and ff_hot) on a clean clone of main at the commit "Set trtol again after each
 reset in the benches, ..."; it ended SIGNOFF OPEN. "Line run" is `make line`. The pending list in
@@ -82,6 +89,7 @@ signoff/pending holds every row that is not met.
 | I_BE loop phase margin | at least 45° | 91.5 to 103.6° | CI run, stability |
 | logic errors | 0 | 0 at every corner | CI run, logic |
 | model against transistors | at most 0.2 °C | the model is not built yet | |
+| duty at 27 °C, extracted front end (function_drawn) | 0.38 to 0.50 | 0.4359 (tt), 0.4322 (ss_cold), 0.4382 (ff_hot) | front-end run |
 
 The project's own rows, from the design review, hold I1 and I2 flat to 0.1 % over INT = 0.9 to
 2.1 V (0.0021 to 0.0113 %), the charge into INT at 2 fC per edge (1.53 to 1.71 fC), the dump
@@ -102,6 +110,41 @@ and swapped clock phases in the toggle flip-flop give 8 logic errors at every co
 patched copies with `signoff sim`); the CI run catches both. Two earlier faults, the Miller
 capacitor left out and CHOP taken from the undelayed tap, crash their runs instead of failing a
 figure; they stay in as listed misses in signoff/pending (2 of 4 faults caught in the CI run).
+
+### Drawn front end
+
+The front end is drawn by layout/frontend.tcl, a Magic script that places the kit's devices and
+wires them by hand, and `make layout` adds the EXTBlock layer that Magic leaves out of its rppd.
+The cell is 313.5 um by 227.3 um (71,275 um²).
+
+- The 32 npn13G2 (the kit's own GDS cell, Nx = 1) sit in a 10 by 6 array at a pitch of 6.7 um
+  by 7.11 um. The inner 8 by 4 holds sides A and B four each per row, in the pattern ABBAABBA
+  and BAABBAAB, so each side is symmetric about both centre lines. The outer ring holds 28
+  dummies with every pin on VSS. Collector and base of each device are strapped and lifted to a
+  TA or TB line on Metal3 over its row; the emitters share a Metal2 VSS rail per row.
+- The 13 unit sources stand in one row in the order dummy, E, E, COPY, E, E, ONE, E, E, COPY,
+  E, E, dummy (E on EIGHT), with each cascode straight above its unit. PG, PC, EIGHT, ONE and
+  COPY run across the row on Metal3.
+- The 30 rppd segments stand side by side in the order DD E B A E E E B A E E E E A B E E E E A
+  B E E E A B E DD, where A, B and E are R_A, R_B and R_BE and D a dummy tied to VSS. Each joint
+  of a string is a Metal3 line above or below the array.
+- A p-tap ring surrounds the npn array, another the npn array and the resistors together, and an
+  n-tap ring with a strip between neighbouring units surrounds the PMOS row in one n-well.
+
+The drawn checks of signoff/frontend.toml pass: zero errors in the kit's KLayout deck, an LVS
+match, and a capacitance-only extraction with 2356 fF of wiring capacitance. The planted fault
+tests/faults/npn_on_side_b.patch lifts one side-A npn to the TB line, and LVS refuses it (15
+emitters against 16 on side A).
+
+The rows are judged on signoff's own extraction. That netlist writes each npn13G2 with its nx
+only, so the kit's default self-heating (selft=1) is back, and it keeps the 28 dummy npns. Both
+had stopped the schematic's operating point before (doc/failures.md), so this was tried before
+the array was drawn, on a schematic copy with both changes, and again on the extraction: the
+operating point is found at tt, ss_cold and ff_hot at 27 °C and at ss_cold at -40 °C. At 27 °C
+ngspice reports once that the thermal limiter received NaN and then finishes by dynamic gmin
+stepping; the tt duty is 0.4359 against 0.4360 on the schematic.
+
+![drawn front end](doc/frontend.png)
 
 ### CPU time at tt
 
@@ -137,4 +180,5 @@ rows and 407 s for the planted faults in the CI run.
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tools/ | the pair measurement used by the benches, and the line fit |
 | tests/ | unit tests, planted faults (tests/faults/) and test inputs (tests/cases/) |
-| doc/ | the design review and the design failures met so far |
+| layout/ | the Magic script of the front end, its EXTBlock step and its picture |
+| doc/ | the design review, the design failures met so far and the picture of the front end |

@@ -38,3 +38,10 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **Both first planted faults crashed instead of failing a figure.** With the Miller capacitor of the PTAT amplifier left out, the loop oscillates through the stability bench's settling transient, which then reports that the I_BE loop has not settled (4 of 6 runs). With CHOP taken from the undelayed tap, the logic run at tt stops with "timestep too small". Both stay in as listed misses; two more faults were added that keep the runs alive: a Miller capacitor entered at half its width (20 to 35 degrees at the six points), and swapped clock phases in the toggle flip-flop.
 - **The speedchange bench never set its switch time.** Its measure of the last falling edge used {vdd/2} inside .control, which ngspice does not evaluate, so the measure failed and alterparam got no value (a unit suffix in the following let was mended to 1e-6). Its first transient, 120 us, also ended before the first falling edge of OUT after start-up (the first edge comes at about 123 us at tt). Fix: the measure compares OUT with a node at half the supply, the first transient runs 200 us, SPEED falls 10 us into the last low phase, and the post-script refuses a run in which OUT was high at the change.
 - **Bench runs read a stale netlist.** `signoff sim` reads build/netlist/ as it stands, and a bias netlist written from a trial schematic (a weaker kick) was still there after the schematic was put back, so the first per-corner runs of the mended benches simulated that trial bias cell. Their figures were dropped; the documented ones come from the CI run, which netlists from source. Fix: `make netlist` before any `signoff sim` run.
+
+## Drawn front end
+
+- **The npn13G2 straps missed the kit cell's bars by 0.07 um.** Magic's bounding box of a cell read with `gds readonly true` leaves out the implant layers, so placing the kit's npn13G2 and Magic's rppd by their GDS corners shifted them (0.07 um and 0.2 um), and the straps ran into the bars (M1.b) and left the dummy bases open in LVS. Fix: frontend.tcl places both by the corners that Magic sees.
+- **Magic's generator left one instance of each device at the origin.** magic::gencell_create places the cell it makes, so the first unit, cascode and rppd stood on top of each other at (0, 0) and failed DRC. Fix: each of these is deleted as soon as its definition is made.
+- **Latch-up rule LU.a on every unit source.** With the n-tap ring alone around the row, the middle of each 20 um wide unit lay more than 20 um from a well tie. Fix: an n-tap strip between neighbouring units, tied to the VDD rail.
+- **Contacts at the edge of the tap rings (Cnt.c, Cnt.g2).** A ring painted as contact alone gets cuts flush with its diffusion. Fix: a 1 um diffusion ring with a 0.6 um contact ring inside it.
