@@ -66,11 +66,12 @@ The figures in the table come from schematic simulations with estimated wire loa
 the front end was drawn, except function_drawn, which simulates the extracted front end with
 the other blocks as schematics. Since the front end was drawn, every whole-circuit row of
 signoff/rieka_duty.toml simulates its extracted netlist, and the next CI run replaces these
-figures. "Front-end run" is `signoff sim signoff/frontend.toml typical --corner C` for each
-corner, on the commit "Drawn front end: Magic script, EXTBlock step, ...".
+figures.
 "CI run" is `bash .ci/run` (`make test`, which runs `signoff run signoff/rieka_duty.toml` at the
 corners tt, ss_cold and ff_hot) on a clean clone of main at the commit "Set trtol again after each
-reset in the benches, ..."; it ended SIGNOFF OPEN. "Line run" is `make line`. The pending list in
+reset in the benches, ..."; it ended SIGNOFF OPEN. "Line run" is `make line`. "Front-end run" is
+`signoff sim signoff/frontend.toml typical --corner C` at each corner, on the commit "Drawn
+front end: Magic script, EXTBlock step, ...". The pending list in
 signoff/pending holds every row that is not met.
 
 | figure | specification | result | run |
@@ -121,7 +122,7 @@ The cell is 313.5 um by 227.3 um (71,275 um²).
   by 7.11 um. The inner 8 by 4 holds sides A and B four each per row, in the pattern ABBAABBA
   and BAABBAAB, so each side is symmetric about both centre lines. The outer ring holds 28
   dummies with every pin on VSS. Collector and base of each device are strapped and lifted to a
-  TA or TB line on Metal3 over its row; the emitters share a Metal2 VSS rail per row.
+  TA or TB line on Metal3 over its row. The emitters share a Metal2 VSS rail per row.
 - The 13 unit sources stand in one row in the order dummy, E, E, COPY, E, E, ONE, E, E, COPY,
   E, E, dummy (E on EIGHT), with each cascode straight above its unit. PG, PC, EIGHT, ONE and
   COPY run across the row on Metal3.
@@ -142,7 +143,7 @@ had stopped the schematic's operating point before (doc/failures.md), so this wa
 the array was drawn, on a schematic copy with both changes, and again on the extraction: the
 operating point is found at tt, ss_cold and ff_hot at 27 °C and at ss_cold at -40 °C. At 27 °C
 ngspice reports once that the thermal limiter received NaN and then finishes by dynamic gmin
-stepping; the tt duty is 0.4359 against 0.4360 on the schematic.
+stepping. The tt duty is 0.4359, against 0.4360 on the schematic.
 
 ![drawn front end](doc/frontend.png)
 
