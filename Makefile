@@ -3,8 +3,8 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 export PDK := ihp-sg13g2
 PYTHON ?= python3
-# KLayout's Python module
-KPYTHON ?= $(or $(PYTHON_EXE),python3)
+# a Python with KLayout's module; CI's own environment has none
+KPYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
 CONFIG := signoff/rieka_duty.toml
 CELLS := frontend chopper amplifier mirrors integrator comparator toggle phases bias
