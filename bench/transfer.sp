@@ -11,14 +11,15 @@ set wr_singlescale
 set wr_vecnames
 * OUT and the supply current for the pair; PB and CHOP for PB's settling after each swap
 * (review case R1); the EIGHT, ONE and COPY lines with one unit source and one cascode of each
-* for the headroom of the front end's stack (review case R4). The units of a line are alike in
-* the schematic, so one of each stands for all.
+* for the headroom of the front end's stack (review case R4). The units of a line are alike, so
+* one of each stands for all. The devices carry the names of the extracted front end (X6 and X1
+* on n1, X13 and X30 on n9, X49 and X42 on n10), which an edit of the layout can change.
 set measured = ( v(out) i(vsup) v(vdd) v(xdut.pb) v(xdut.chop) )
 set measured = ( $measured v(xdut.xconv.eight) v(xdut.xconv.one) v(xdut.xconv.copy) )
 set measured = ( $measured v(xdut.xconv.xfront.n1) v(xdut.xconv.xfront.n9) v(xdut.xconv.xfront.n10) )
-set measured = ( $measured @n.xdut.xconv.xfront.xmu1.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.xmc1.nsg13_hv_pmos[vdss] )
-set measured = ( $measured @n.xdut.xconv.xfront.xmu9.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.xmc9.nsg13_hv_pmos[vdss] )
-set measured = ( $measured @n.xdut.xconv.xfront.xmu10.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.xmc10.nsg13_hv_pmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xfront.x6.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.x1.nsg13_hv_pmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xfront.x13.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.x30.nsg13_hv_pmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xfront.x49.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.x42.nsg13_hv_pmos[vdss] )
 save $measured v(enough)
 stop when v(enough) > 0.5
 foreach celsius -40 27 125

@@ -174,6 +174,11 @@ def swap_settling(table, start, end, level):
     return settle, excursion, reversals
 
 
+# line, middle node, unit source and cascode of one unit of each line, as the front end's
+# extraction names them (the transfer deck saves the same devices)
+STACKS = (("eight", "n1", "x6", "x1"), ("one", "n9", "x13", "x30"), ("copy", "n10", "x49", "x42"))
+
+
 def stack_margin(table, start, end):
     """Smallest V_SD less V_DSsat of a unit source or a cascode on the EIGHT, ONE and COPY lines,
     between start and end."""
@@ -181,11 +186,11 @@ def stack_margin(table, start, end):
     keep = (time >= start) & (time <= end)
     front = "@n.xdut.xconv.xfront"
     margins = []
-    for line, node, unit in (("eight", "n1", 1), ("one", "n9", 9), ("copy", "n10", 10)):
+    for line, node, source, cascode in STACKS:
         middle = table[f"v(xdut.xconv.xfront.{node})"]
         drain = table[f"v(xdut.xconv.{line})"]
-        margins.append(vdd - middle - table[f"{front}.xmu{unit}.nsg13_hv_pmos[vdss]"])
-        margins.append(middle - drain - table[f"{front}.xmc{unit}.nsg13_hv_pmos[vdss]"])
+        margins.append(vdd - middle - table[f"{front}.{source}.nsg13_hv_pmos[vdss]"])
+        margins.append(middle - drain - table[f"{front}.{cascode}.nsg13_hv_pmos[vdss]"])
     return float(min(np.min(margin[keep]) for margin in margins))
 
 
