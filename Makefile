@@ -5,7 +5,7 @@ export PDK := ihp-sg13g2
 PYTHON ?= python3
 
 CONFIG := signoff/rieka_duty.toml
-CELLS := frontend chopper amplifier mirrors integrator comparator toggle phases bias
+CELLS := frontend chopper amplifier mirrors integrator comparator toggle phases bias ready
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home

@@ -1,4 +1,4 @@
-logic bench: comparator, toggle and phases over eight output periods
+logic bench: comparator, toggle and phases, a held start and eight output periods
 
 * SUPPLIES
 vcmp vddc 0 pwl(0 0 1u {vdd})
@@ -8,6 +8,11 @@ vlog vddl 0 pwl(0 0 1u {vdd})
 * The sink starts after the supply is up, so that it never pulls IBIAS below ground.
 ibias ibias 0 pwl(0 0 1u 0 2u 1u)
 
+* LOOPS UP
+* READY rises inside a high phase, so OUT must stay low through it and the next low phase.
+vready readysource 0 pwl(0 0 30u 0 30.1u {vdd})
+xrready readysource ready 0 rppd w=1e-6 l=20e-6 m=1 b=0
+
 * INTEGRATOR STAND-IN
 * The period is fixed at 26.4 us, so the slope is 0.1 V/us at 3.3 V and scales with the supply.
 vtri tri 0 pwl(0 {0.3*vdd} 2u {0.3*vdd} 15.2u {0.7*vdd} 28.4u {0.3*vdd}) r=2u
@@ -16,8 +21,8 @@ xcin in 0 cap_cmim w=63e-6 l=63e-6 m=1
 
 * DEVICES UNDER TEST
 xcmp vddc 0 in cmp ibias comparator
-xtoggle vddl 0 out q qb toggle
-xphases vddl 0 cmp q qb phase phaseb steer steerb chop chopb out phases
+xtoggle vddl 0 clock q qb toggle
+xphases vddl 0 cmp ready q qb phase phaseb steer steerb chop chopb out clock phases
 
 * LOADS
 xcout out 0 cparasitic c=1p
@@ -29,14 +34,15 @@ xcchop chop 0 cparasitic c=150f
 xcchopb chopb 0 cparasitic c=150f
 
 .control
-save in cmp out q qb phase phaseb steer steerb chop chopb xcmp.high xcmp.low i(vcmp) i(vlog) v(vddl)
+save in cmp out q qb phase phaseb steer steerb chop chopb ready xcmp.high xcmp.low i(vcmp) i(vlog) v(vddl)
 
 * The default chgtol lets one time step jump across a logic edge whose charge is only a few fC.
 option chgtol=1e-15
-tran 100n 215u
+tran 100n 262u
 
 * LEVELS
-let start = 5u
+* OUT is released at 52.2 us, the first rising edge after READY
+let start = 45u
 let slope = 0.4 * vecmax(v(vddl)) / 13.2u
 let half = vecmax(v(vddl)) / 2
 let n = length(time)
@@ -87,7 +93,7 @@ let nfall = floor(mean(out_down) * total + 0.5)
 let nqrise = floor(mean(q_up) * total + 0.5)
 let nqfall = floor(mean(q_down) * total + 0.5)
 let nq = nqrise + nqfall
-let count_errors = (nrise ne 8) + (nfall ne 8) + (nq ne nrise) + (time[n-1] lt 214.9u)
+let count_errors = (nrise ne 8) + (nfall ne 8) + (nq ne nrise) + (time[n-1] lt 261.9u)
 * Every edge of OUT and Q opens a window from 20 ns before to 80 ns after it, where the pairs may differ.
 let outside = late
 let outrise = vector(nrise + 1) * 0
@@ -133,6 +139,7 @@ end
 * TOGGLE
 * Q edge k must follow OUT rising edge k within 30 ns.
 let toggle_errors = 0
+let toggle_lag_ns = 1e3
 let k = 0
 while k lt nrise
   if k lt nq
@@ -140,6 +147,9 @@ while k lt nrise
     meas tran tq when v(q)=half cross=kk td=start
     let lag = tq - outrise[k]
     let toggle_errors = toggle_errors + (lag lt 0) + (lag gt 30n)
+    if lag * 1e9 lt toggle_lag_ns
+      let toggle_lag_ns = lag * 1e9
+    end
   end
   let k = k + 1
 end
@@ -281,7 +291,19 @@ while k lt edges
 end
 let buffer_errors = (out_rise_ns le 0) + (out_fall_ns le 0) + (abs(out_rise_ns - out_fall_ns) gt 2)
 
-let errors = count_errors + toggle_errors + gap_errors + state_errors + buffer_errors
+* HOLD
+* OUT stays low until the first comparator edge that starts a high phase after READY rose, and
+* the toggle keeps running meanwhile.
+meas tran ready_at when v(ready)=half rise=1
+meas tran release_edge when v(cmp)=half fall=1 td=ready_at
+meas tran released when v(out)=half rise=1
+let release_ns = (released - release_edge) * 1e9
+meas tran held_edge when v(cmp)=half fall=1 td=20u
+meas tran held_toggle when v(q)=half cross=1 td=held_edge
+let held_toggle_ns = (held_toggle - held_edge) * 1e9
+let hold_errors = (release_ns lt 0) + (release_ns gt 30) + (held_toggle_ns lt 0) + (held_toggle_ns gt 40)
+
+let errors = count_errors + toggle_errors + gap_errors + state_errors + buffer_errors + hold_errors
 
 * COMPARATOR
 * Trip points are read off IN at the CMP edges, so they include the delay times the slope.
@@ -304,13 +326,14 @@ let cmp_fall_ns = (tap_low - lower_v) / slope * 1e9
 
 * SUPPLY
 * Seven whole periods, edges included
-meas tran icmp avg i(vcmp) from=30u to=214.8u
-meas tran ilog avg i(vlog) from=30u to=214.8u
+meas tran icmp avg i(vcmp) from=57u to=241.8u
+meas tran ilog avg i(vlog) from=57u to=241.8u
 let cmp_supply_ua = -icmp * 1e6
 let logic_supply_ua = -ilog * 1e6
 
 print errors
-print count_errors toggle_errors gap_errors state_errors buffer_errors
+print count_errors toggle_errors gap_errors state_errors buffer_errors hold_errors
+print release_ns held_toggle_ns toggle_lag_ns
 print phase_gap_ns steer_gap_ns chop_gap_ns
 print out_rise_ns out_fall_ns
 print upper_v lower_v tap_high tap_low cmp_rise_ns cmp_fall_ns

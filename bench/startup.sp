@@ -17,18 +17,21 @@ cout out 0 1p
 .control
 set wr_singlescale
 set wr_vecnames
-* OUT and the supply for the first edge; the two self-biased loops at the end of each run: the
+* OUT and the supply for the first pair; the two self-biased loops at the end of each run: the
 * bias reference's resistor top and both sides of the PTAT core (review, start-up)
 set measured = ( v(out) v(vdd) v(xdut.xconv.xbias.rs) )
 set measured = ( $measured v(xdut.xconv.sa) v(xdut.xconv.ta) v(xdut.xconv.sb) v(xdut.xconv.tb) )
 save $measured
-tran 0.1u 0.3m
+
+* Each run must hold five rising edges of OUT after the supply reaches 3.0 V: the first pair
+* and a settled pair two edges later, at the slowest corner.
+tran 0.1u 0.5m
+rusage totcputime
 wrdata startup_fast.txt $measured
 alterparam speedlevel=0
 reset
-* the slow run ends at its first falling edge of OUT
-stop when v(vdd) > 3.0 when v(out) < 1.0
-tran 0.1u 1.2m
+tran 0.1u 2.3m
+rusage totcputime
 wrdata startup_slow.txt $measured
 .endc
 .end

@@ -7,6 +7,7 @@ E {}
 C {iopin.sym} -400 -400 0 0 {name=l1 lab=VDD}
 C {iopin.sym} -400 -380 0 0 {name=l2 lab=VSS}
 C {ipin.sym} -400 -360 0 0 {name=l3 lab=CMP}
+C {ipin.sym} -600 -360 0 0 {name=l189 lab=READY}
 C {ipin.sym} -400 -340 0 0 {name=l4 lab=Q}
 C {ipin.sym} -400 -320 0 0 {name=l5 lab=QB}
 C {opin.sym} -400 -300 0 0 {name=l6 lab=PHASE}
@@ -16,7 +17,9 @@ C {opin.sym} -400 -240 0 0 {name=l9 lab=STEERB}
 C {opin.sym} -400 -220 0 0 {name=l10 lab=CHOP}
 C {opin.sym} -400 -200 0 0 {name=l11 lab=CHOPB}
 C {opin.sym} -400 -180 0 0 {name=l12 lab=OUT}
+C {opin.sym} -600 -340 0 0 {name=l190 lab=CLOCK}
 T {OUTPUT BUFFER} -20 -300 0 0 0.2 0.2 {}
+T {OUT is held low until EN; A keeps the toggle and the phases running} -20 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -80 0 0 {name=MP1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 1 {name=l13 lab=A}
 C {lab_pin.sym} -20 -80 0 0 {name=l14 lab=CMP}
@@ -32,10 +35,10 @@ C {lab_pin.sym} 240 -50 0 1 {name=l21 lab=AN}
 C {lab_pin.sym} 200 -80 0 0 {name=l22 lab=A}
 C {lab_pin.sym} 240 -110 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 240 -80 0 1 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 220 80 0 0 {name=MN2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 80 0 0 {name=MN2 l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 240 50 0 1 {name=l25 lab=AN}
 C {lab_pin.sym} 200 80 0 0 {name=l26 lab=A}
-C {lab_pin.sym} 240 110 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 240 110 0 1 {name=l27 lab=AN_N}
 C {lab_pin.sym} 240 80 0 1 {name=l28 lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} 440 -80 0 0 {name=MP3 l=0.45u w=24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 460 -50 0 1 {name=l29 lab=OUT}
@@ -246,3 +249,79 @@ C {lab_pin.sym} 1620 830 0 1 {name=l185 lab=CHOPB}
 C {lab_pin.sym} 1580 860 0 0 {name=l186 lab=QD}
 C {lab_pin.sym} 1620 890 0 1 {name=l187 lab=VSS}
 C {lab_pin.sym} 1620 860 0 1 {name=l188 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 -240 0 0 {name=MP2E l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 -210 0 1 {name=l191 lab=AN}
+C {lab_pin.sym} 200 -240 0 0 {name=l192 lab=EN}
+C {lab_pin.sym} 240 -270 0 1 {name=l193 lab=VDD}
+C {lab_pin.sym} 240 -240 0 1 {name=l194 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 240 0 0 {name=MN2E l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 210 0 1 {name=l195 lab=AN_N}
+C {lab_pin.sym} 200 240 0 0 {name=l196 lab=EN}
+C {lab_pin.sym} 240 270 0 1 {name=l197 lab=VSS}
+C {lab_pin.sym} 240 240 0 1 {name=l198 lab=VSS}
+T {series pair twice the old width, so OUT keeps its rise delay} 260 270 0 0 0.2 0.2 {}
+T {RELEASE LATCH} -20 1000 0 0 0.2 0.2 {}
+T {EN follows READY in the low phase (AB high) and holds through the high phase, so OUT} -20 1020 0 0 0.2 0.2 {}
+T {is released only at a comparator edge; READY low clears it whatever the power-up state} -20 1040 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1140 0 0 {name=MPL1 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l199 lab=ENB}
+C {lab_pin.sym} -20 1140 0 0 {name=l200 lab=READY}
+C {lab_pin.sym} 20 1110 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} 20 1140 0 1 {name=l202 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 220 1140 0 0 {name=MPL2 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 240 1170 0 1 {name=l203 lab=ENB}
+C {lab_pin.sym} 200 1140 0 0 {name=l204 lab=AB}
+C {lab_pin.sym} 240 1110 0 1 {name=l205 lab=L2}
+C {lab_pin.sym} 240 1140 0 1 {name=l206 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 440 1140 0 0 {name=MPL3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 1170 0 1 {name=l207 lab=L2}
+C {lab_pin.sym} 420 1140 0 0 {name=l208 lab=EN}
+C {lab_pin.sym} 460 1110 0 1 {name=l209 lab=VDD}
+C {lab_pin.sym} 460 1140 0 1 {name=l210 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1300 0 0 {name=MNL1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l211 lab=ENB}
+C {lab_pin.sym} -20 1300 0 0 {name=l212 lab=READY}
+C {lab_pin.sym} 20 1330 0 1 {name=l213 lab=L1}
+C {lab_pin.sym} 20 1300 0 1 {name=l214 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 1400 0 0 {name=MNL2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 240 1370 0 1 {name=l215 lab=L1}
+C {lab_pin.sym} 200 1400 0 0 {name=l216 lab=AB}
+C {lab_pin.sym} 240 1430 0 1 {name=l217 lab=VSS}
+C {lab_pin.sym} 240 1400 0 1 {name=l218 lab=VSS}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 1400 0 0 {name=MNL3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 1370 0 1 {name=l219 lab=L1}
+C {lab_pin.sym} 420 1400 0 0 {name=l220 lab=EN}
+C {lab_pin.sym} 460 1430 0 1 {name=l221 lab=VSS}
+C {lab_pin.sym} 460 1400 0 1 {name=l222 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 660 1140 0 0 {name=MPL4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 1170 0 1 {name=l223 lab=EN}
+C {lab_pin.sym} 640 1140 0 0 {name=l224 lab=ENB}
+C {lab_pin.sym} 680 1110 0 1 {name=l225 lab=VDD}
+C {lab_pin.sym} 680 1140 0 1 {name=l226 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 1300 0 0 {name=MNL4 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 1270 0 1 {name=l227 lab=EN}
+C {lab_pin.sym} 640 1300 0 0 {name=l228 lab=ENB}
+C {lab_pin.sym} 680 1330 0 1 {name=l229 lab=VSS}
+C {lab_pin.sym} 680 1300 0 1 {name=l230 lab=VSS}
+T {TOGGLE CLOCK} 1000 1000 0 0 0.2 0.2 {}
+T {two stages after A, so Q still follows the rising edge of OUT} 1000 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1020 1140 0 0 {name=MPK1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1040 1170 0 1 {name=l231 lab=CKN}
+C {lab_pin.sym} 1000 1140 0 0 {name=l232 lab=A}
+C {lab_pin.sym} 1040 1110 0 1 {name=l233 lab=VDD}
+C {lab_pin.sym} 1040 1140 0 1 {name=l234 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 1300 0 0 {name=MNK1 l=4u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 1270 0 1 {name=l235 lab=CKN}
+C {lab_pin.sym} 1000 1300 0 0 {name=l236 lab=A}
+C {lab_pin.sym} 1040 1330 0 1 {name=l237 lab=VSS}
+C {lab_pin.sym} 1040 1300 0 1 {name=l238 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1240 1140 0 0 {name=MPK2 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1260 1170 0 1 {name=l239 lab=CLOCK}
+C {lab_pin.sym} 1220 1140 0 0 {name=l240 lab=CKN}
+C {lab_pin.sym} 1260 1110 0 1 {name=l241 lab=VDD}
+C {lab_pin.sym} 1260 1140 0 1 {name=l242 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1240 1300 0 0 {name=MNK2 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 1270 0 1 {name=l243 lab=CLOCK}
+C {lab_pin.sym} 1220 1300 0 0 {name=l244 lab=CKN}
+C {lab_pin.sym} 1260 1330 0 1 {name=l245 lab=VSS}
+C {lab_pin.sym} 1260 1300 0 1 {name=l246 lab=VSS}

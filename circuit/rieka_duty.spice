@@ -29,9 +29,12 @@ xconv   VDD VSS PG PG PB PB STEER STEERB CHOP CHOPB PHASE PHASEB INT IBC CMA CMB
 xint    VDD VSS INT SPEED integrator
 
 * COMPARATOR AND TIMING
+* The toggle runs from CLOCK, ahead of the OUT buffer, so that it keeps chopping while OUT is
+* held low after power-up.
 xcmp    VDD VSS INT CMP IBC comparator
-xtoggle VDD VSS OUT Q QB toggle
-xphases VDD VSS CMP Q QB PHASE PHASEB STEER STEERB CHOP CHOPB OUT phases
+xready  VDD VSS PG PB READY ready
+xtoggle VDD VSS CLOCK Q QB toggle
+xphases VDD VSS CMP READY Q QB PHASE PHASEB STEER STEERB CHOP CHOPB OUT CLOCK phases
 
-xwires  VSS INT CMP PHASE PHASEB STEER STEERB CHOP CHOPB Q QB OUT timing_wires
+xwires  VSS INT CMP PHASE PHASEB STEER STEERB CHOP CHOPB Q QB OUT READY CLOCK timing_wires
 .ends rieka_duty

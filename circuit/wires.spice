@@ -25,7 +25,7 @@ xpb     PB VSS cparasitic c=100f
 xnc     NC VSS cparasitic c=80f
 .ends converter_wires
 
-.subckt timing_wires VSS INT CMP PHASE PHASEB STEER STEERB CHOP CHOPB Q QB OUT
+.subckt timing_wires VSS INT CMP PHASE PHASEB STEER STEERB CHOP CHOPB Q QB OUT READY CLOCK
 xint    INT VSS cparasitic c=50f
 xcmp    CMP VSS cparasitic c=10f
 xphase  PHASE VSS cparasitic c=30f
@@ -37,4 +37,6 @@ xchopb  CHOPB VSS cparasitic c=30f
 xq      Q VSS cparasitic c=10f
 xqb     QB VSS cparasitic c=10f
 xout    OUT VSS cparasitic c=20f
+xready  READY VSS cparasitic c=20f
+xclock  CLOCK VSS cparasitic c=10f
 .ends timing_wires

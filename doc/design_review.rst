@@ -86,6 +86,34 @@ Cases
      - Shown by its own bench, DUMP alone and in the gap with 6 pF and 48 pF behind the gates.
      - ``follower`` bench, at least 45 degrees at every corner (project row
        stability_follower), and its offset (follower_offset).
+   * - R9
+     - major
+     - At power-up the I_BE amplifier slews PB for about 60 us while INT sits at the upper rail,
+       so at tt OUT rises at 10 us, falls at 18 us and rises next at 120 us. A timer that
+       captures the first pair reads -82 C.
+     - OUT is held low at power-up. The ready cell raises READY once PB has stopped rising and
+       stands above about 1 V, after a settling delay of 20 to 35 us, and the OUT buffer releases
+       OUT at the first comparator edge that starts a high phase with READY up. The comparator,
+       the toggle and the phases run through the hold.
+     - ``startup`` bench at every corner, both speeds, -40 and 125 C (project rows
+       startup_pair_fast and startup_pair_slow, within 0.05 C); ``logic`` bench (hold_errors).
+   * - R11
+     - minor
+     - The slow start-up run stopped on v(vdd) > 3.0, which never holds at a 3.0 V corner, while
+       the post-script measured from 3.0 V less 1 mV.
+     - One threshold, 2.999 V, in tools/pair.py. The deck no longer stops on the supply.
+     - ``startup`` bench; tests/test_pair.py (a 3.0 V corner).
+   * - S3
+     - major
+     - Gating OUT on a timer cuts into a high phase (first pair -27 C, or -62 C with a runt that
+       also clocks the toggle), and a hold that forces the low phase stretches the first high
+       phase (+50 C). The second pair is right in each case.
+     - The release latch in phases follows READY only in a low phase and holds through the high
+       phase, so OUT can rise only with the comparator. READY low clears it at power-up, whatever
+       its state. The toggle runs from CLOCK, ahead of the gate.
+     - ``logic`` bench: READY rises inside a high phase, OUT must first rise at the next
+       comparator edge (release_ns) and Q keeps toggling meanwhile (held_toggle_ns); the
+       ``startup`` rows.
 
 Results
 -------

@@ -126,14 +126,66 @@ def test_ngspice_waveform_of_a_known_duty(tmp_path):
     assert supply == pytest.approx(3.3 / 100e3, rel=1e-3)
 
 
-def test_first_edge_after_the_supply(tmp_path):
-    time = np.linspace(0, 1e-3, 10001)
-    supply = np.clip(time / 100e-6 * 3.3, 0, 3.3)
-    out = np.where(time < 400e-6, supply, 0.0)
+def start_up(highs, lows, hold=150e-6, vdd=3.3, ramp=100e-6):
+    """A supply ramp from 0 V and OUT held low for `hold`, then the given periods."""
+    time, out = square(highs, lows, vdd=vdd, lead=hold)
+    supply = np.clip(time / ramp * vdd, 0, vdd)
+    return time, supply, out
+
+
+def test_first_pair_of_a_known_start(tmp_path):
+    # a first pair 10 % high in duty, then settled periods of 0.4
+    highs, lows = [15e-6, 12e-6] + [12e-6] * 6, [15e-6, 18e-6] + [18e-6] * 6
+    time, supply, out = start_up(highs, lows)
+    edge, rise, difference = pair.first_pair(time, supply, out, 1.65)
+    assert edge == pytest.approx(150e-6 - 2.999 / 3.3 * 100e-6, abs=2e-8)
+    assert rise == edge
+    assert difference == pytest.approx(27 / 60 - 0.4, abs=1e-6)
+
     lines = ["time v(out) v(vdd)"] + [f"{t:.9e} {o:.6e} {s:.6e}" for t, o, s in zip(time, out, supply)]
     (tmp_path / "startup_fast.txt").write_text("\n".join(lines) + "\n")
-    delay = pair.first_edge(tmp_path, "startup_fast", 3.3, 3.0)
-    assert delay == pytest.approx(400e-6 - 3.0 / 3.3 * 100e-6, abs=2e-7)
+    named = dict(pair.startup_of(tmp_path, "startup_fast", 3.3, "fast", 0.0025))
+    assert named["fast_pair_c"] == pytest.approx(0.05 / 0.0025, rel=1e-4)
+    assert named["fast_ms"] == pytest.approx(edge * 1e3)
+
+
+def test_first_pair_keeps_its_sign_and_takes_rising_edges():
+    # the first pair low in duty; its falling edges alone would make the pair start in a low phase
+    highs, lows = [10e-6, 12e-6] + [12e-6] * 6, [20e-6, 18e-6] + [18e-6] * 6
+    time, supply, out = start_up(highs, lows)
+    difference = pair.first_pair(time, supply, out, 1.65)[2]
+    assert difference == pytest.approx(22 / 60 - 0.4, abs=1e-6)
+    inverted = pair.first_pair(time, supply, 3.3 - out, 1.65)[2]
+    assert inverted != pytest.approx(difference, abs=1e-3)
+
+
+def test_first_pair_counts_from_the_supply_at_a_3v0_corner():
+    # the pin settles just under 3.0 V; OUT rises once before the supply is up, so the first edge
+    # after it is a falling edge and the first pair starts one period later
+    highs, lows = [12e-6] * 9, [18e-6] * 9
+    time, supply, out = start_up(highs, lows, hold=95e-6, vdd=3.0)
+    supply = np.minimum(supply, 2.9995)
+    up = pair.supply_up(time, supply)
+    assert up == pytest.approx(99.98e-6, abs=1e-9)
+    edge, rise, difference = pair.first_pair(time, supply, out, 1.5)
+    assert edge == pytest.approx(107.001e-6 - up, abs=2e-9)
+    assert rise == pytest.approx(125.001e-6 - up, abs=2e-9)
+    assert difference == pytest.approx(0, abs=1e-6)
+
+
+def test_first_pair_needs_the_supply_and_two_pairs(tmp_path):
+    time, supply, out = start_up([12e-6] * 8, [18e-6] * 8)
+    with pytest.raises(pair.Unreadable):
+        pair.first_pair(time, supply * 0.8, out, 1.65)
+    short = time < 150e-6 + 4 * 30e-6
+    with pytest.raises(pair.Unreadable):
+        pair.first_pair(time[short], supply[short], out[short], 1.65)
+    lines = ["time v(out)"] + [f"{t:.9e} {o:.6e}" for t, o in zip(time, out)]
+    (tmp_path / "startup_slow.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(pair.Unreadable):
+        pair.startup_of(tmp_path, "startup_slow", 3.3, "slow", 0.0025)
+    with pytest.raises(pair.Unreadable):
+        pair.startup_of(tmp_path, "startup_fast", 3.3, "fast", 0.0025)
 
 
 def test_pairs_after_a_speed_change(tmp_path):

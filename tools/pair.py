@@ -115,18 +115,55 @@ def supply_of(folder, stem, vdd):
     return -mean_between(table["time"], table["i(vsup)"], start, end)
 
 
-def first_edge(folder, stem, vdd, after):
-    """Time from the supply reaching `after` volts to the first falling edge of OUT."""
-    table = load(Path(folder) / f"{stem}.txt")
-    time, supply = table["time"], table["v(vdd)"]
-    reached = crossings(time, supply, after, True)
+# The supply counts as up at 3.0 V less 1 mV, at every corner: at a 3.0 V corner the pin settles
+# 1 ohm times the supply current below its source and never reaches 3.0 V itself.
+SUPPLY_UP = 2.999
+
+
+def supply_up(time, supply, level=SUPPLY_UP):
+    """The time at which the supply first reaches `level`."""
+    reached = crossings(time, supply, level, True)
     if not len(reached):
-        raise Unreadable(f"the supply never reached {after} V")
-    falls = crossings(time, table["v(out)"], vdd / 2, False)
-    falls = falls[falls > reached[0]]
-    if not len(falls):
-        raise Unreadable("OUT never fell after the supply came up")
-    return falls[0] - reached[0]
+        raise Unreadable(f"the supply never reached {level} V")
+    return reached[0]
+
+
+def first_pair(time, supply, out, level):
+    """The pair that starts at the first rising edge of OUT after the supply is up, against a settled pair.
+
+    The settled pair is the last complete pair that starts an even number of rising edges later,
+    so that both pairs begin in the same chopper state; it must begin two rising edges or more
+    after the first. Returns the time from the supply being up to the first edge of OUT in either
+    direction, the time to the first rising edge, and the duty of the first pair less that of the
+    settled pair.
+    """
+    up = supply_up(time, supply)
+    rises = crossings(time, out, level, True)
+    falls = crossings(time, out, level, False)
+    rises, falls = rises[rises > up], falls[falls > up]
+    if len(rises) < 5:
+        raise Unreadable(f"OUT rose {len(rises)} times after the supply was up, and the two pairs need 5")
+
+    def duty(first):
+        start, end = rises[first], rises[first + 2]
+        high = falls[(falls > start) & (falls < end)]
+        if len(high) != 2:
+            raise Unreadable(f"the pair from rising edge {first} holds {len(high)} falling edges, not 2")
+        return (high[0] - start + high[1] - rises[first + 1]) / (end - start)
+
+    settled = 2 * ((len(rises) - 3) // 2)
+    edge = min(rises[0], falls[0]) if len(falls) else rises[0]
+    return edge - up, rises[0] - up, duty(0) - duty(settled)
+
+
+def startup_of(folder, stem, vdd, speed, slope):
+    """Start-up figures of one speed: the first output edge and the first pair, times in ms."""
+    table = load(Path(folder) / f"{stem}.txt")
+    for needed in ("v(vdd)", "v(out)"):
+        if needed not in table:
+            raise Unreadable(f"{stem}.txt has no column {needed}")
+    edge, rise, difference = first_pair(table["time"], table["v(vdd)"], table["v(out)"], vdd / 2)
+    return [(f"{speed}_ms", edge * 1e3), (f"{speed}_pair_ms", rise * 1e3), (f"{speed}_pair_c", difference / slope)]
 
 
 # PB within this band of its end-of-phase value counts as settled: 0.1 mV on the PB gate line moves
@@ -248,7 +285,7 @@ def after_change(folder, vdd, stem="speedchange"):
 
 def figures(bench, folder, vdd):
     """The figures of one bench run, as (name, value) pairs."""
-    if bench in ("speed", "supply", "mismatch", "typical", "speedchange"):
+    if bench in ("speed", "supply", "mismatch", "typical", "speedchange", "startup"):
         slope, offset, nominal = line()
     if bench == "transfer":
         runs = [duty_of(folder, f"transfer_{name}", vdd)[:2] for name in ("m40", "27", "125")]
@@ -278,8 +315,7 @@ def figures(bench, folder, vdd):
     if bench == "startup":
         found = []
         for speed in ("fast", "slow"):
-            # at a 3.0 V corner the supply pin settles 1 ohm times the supply current below 3.0 V
-            found.append((f"{speed}_ms", first_edge(folder, f"startup_{speed}", vdd, min(3.0, vdd - 1e-3)) * 1e3))
+            found += startup_of(folder, f"startup_{speed}", vdd, speed, slope)
             found += loops_at_end(folder, f"startup_{speed}", speed)
         return found
     if bench == "mismatch":
