@@ -181,6 +181,23 @@ on a clean clone of main at the commit "Set trtol again after each reset in the 
      - 65.1, 64.4 and 65.4 degrees at tt, ss_cold and ff_hot, worst of DUMP alone and the gap
        cases; offset 0.19 to 0.20 mV.
      - ``signoff sim signoff/rieka_duty.toml follower --corner tt``; CI run
+   * - R9
+     - Met at tt, ss_cold and ff_hot, -40 and 125 C. The pair from the first rising edge of OUT
+       after the supply reaches 3.0 V reads -0.00023 to 0.00005 C from a settled pair in fast
+       mode and -0.00002 to 0.0014 C in slow mode. That edge is OUT's first edge, 0.061 to
+       0.117 ms after the supply reaches 3.0 V in fast mode and 0.250 to 0.434 ms in slow mode.
+       Before the fix, at tt and -40 C, OUT rose 40 us before the supply reached 3.0 V and the
+       pair from that edge read 44 C low.
+     - ``signoff sim signoff/rieka_duty.toml startup --corner ss_cold`` (and tt, ff_hot)
+   * - R11
+     - One threshold, 2.999 V, at every corner. The test of a 3.0 V corner in
+       tests/test_pair.py passes.
+     - ``python3 -m pytest tests``; the startup runs of R9
+   * - S3
+     - No error at tt, ss_cold or ff_hot. OUT first rises 0.81 to 0.99 ns after the comparator
+       edge that follows READY, and Q toggles 1.75 to 1.92 ns after the comparator edge inside
+       the hold. Q still follows each rising edge of OUT by 0.8 to 1.0 ns.
+     - ``signoff sim signoff/rieka_duty.toml logic --corner ss_cold`` (and tt, ff_hot)
    * - start-up
      - Both self-biased loops reach their operating points at -40 and 125 C at every corner, in
        both speeds. At the end of each startup run the bias reference's resistor carries 119 to

@@ -47,6 +47,9 @@ def test_inverted_output_reads_the_complement():
 def test_too_few_edges_fail():
     time, out = square([12e-6] * 3, [18e-6] * 3)
     with pytest.raises(pair.Unreadable):
+        pair.pair(time, out, 1.65, first=3)
+    time, out = square([12e-6] * 2, [18e-6] * 2)
+    with pytest.raises(pair.Unreadable):
         pair.pair(time, out, 1.65)
 
 

@@ -11,8 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 LINE = ROOT / "circuit" / "reading.inc"
 
-# a reading starts no earlier than this rising edge of OUT
-FIRST_PAIR_EDGE = 3
+# a reading starts no earlier than this rising edge of OUT; OUT is held low until the loops have
+# settled, so the pair from its first rising edge is already true
+FIRST_PAIR_EDGE = 1
 
 # the seven temperatures of the linearity deck and of the reading line
 LINEARITY_TEMPERATURES = [-40, -12.5, 15, 42.5, 70, 97.5, 125]

@@ -58,13 +58,23 @@ circuit/reading.inc. After a change of SPEED, a reading must start no earlier th
 rising edge of OUT, because C_slow is held at VSS while it is disconnected and the first period
 after the change is stretched.
 
+OUT is held low after power-up, so that the first pair a timer captures is a true reading. The
+ready cell raises READY 20 to 35 us after the PB gate line has stopped rising and stands at least
+about 1 V above VSS, that is after the I_BE loop has finished slewing and the supply has stopped
+ramping. The OUT buffer then releases OUT at the first comparator edge that starts a high phase
+with READY up, never inside a phase. The comparator, the toggle flip-flop and the phase drivers
+run throughout the hold, and a change of SPEED does not hold OUT again. The first output edge is
+therefore a rising edge, and a pair can start at it.
+
 ## Results
 
 All figures come from schematic simulations with estimated wire loads; nothing is extracted yet.
 "CI run" is `bash .ci/run` (`make test`, which runs `signoff run signoff/rieka_duty.toml` at the
 corners tt, ss_cold and ff_hot) on a clean clone of main at the commit "Set trtol again after each
 reset in the benches, ..."; it ended SIGNOFF OPEN. "Line run" is `make line`. The pending list in
-signoff/pending holds every row that is not met.
+signoff/pending holds every row that is not met. "Start-up runs" are `signoff sim
+signoff/rieka_duty.toml startup` at tt, ss_cold and ff_hot on the commit "Hold OUT low at
+power-up, ...", with OUT held until the loops have settled.
 
 | figure | specification | result | run |
 |---|---|---|---|
@@ -77,7 +87,8 @@ signoff/pending holds every row that is not met.
 | pair-averaged mismatch error, 3 sigma | within 1.5 °C | mean -1.03 °C, sigma 1.71 °C over 30 samples, mean - 3 sigma -6.16 °C (not met) | CI run, mismatch |
 | reading change, 3.0 to 3.6 V | within 0.3 °C | 0.012 to 0.020 °C | CI run, supply |
 | supply current at tt | at most 80 uA | 41.8 uA | CI run, transfer |
-| first edge after 3.0 V, fast / slow | at most 1 ms | 0.004 to 0.086 ms / 0.028 to 0.333 ms | CI run, startup |
+| first edge after 3.0 V (a rising edge), fast / slow | at most 1 ms | 0.061 to 0.117 ms / 0.250 to 0.434 ms | start-up runs |
+| first pair after 3.0 V less a settled pair, fast / slow | within 0.05 °C | -0.00023 to 0.00005 °C / -0.00002 to 0.0014 °C | start-up runs |
 | PTAT loop phase margin | at least 45° | 50.8 to 62.8° | CI run, stability |
 | I_BE loop phase margin | at least 45° | 91.5 to 103.6° | CI run, stability |
 | logic errors | 0 | 0 at every corner | CI run, logic |
@@ -102,6 +113,9 @@ and swapped clock phases in the toggle flip-flop give 8 logic errors at every co
 patched copies with `signoff sim`); the CI run catches both. Two earlier faults, the Miller
 capacitor left out and CHOP taken from the undelayed tap, crash their runs instead of failing a
 figure; they stay in as listed misses in signoff/pending (2 of 4 faults caught in the CI run).
+Since the logic bench holds OUT for its first periods, the swapped clock phases give 9 errors and
+CHOP on the undelayed tap runs through and gives 4 gap errors, at tt, ss_cold and ff_hot (logic
+runs on patched copies, not yet a CI run).
 
 ### CPU time at tt
 
@@ -115,7 +129,7 @@ from the times at which each run started and last wrote its log.
 | speed | a fast-mode reading, then 1.3 ms of slow mode | 9.1 min (27 °C) |
 | mismatch | one fast-mode reading per sample | 4.9 to 5.0 min per sample |
 | supply | two fast-mode readings, 420 us each | 10.9 min (125 °C) |
-| startup | a 100 us supply ramp, then 0.3 ms fast and up to 1.2 ms slow | 5.8 min (125 °C) |
+| startup | a 100 us supply ramp, then 0.5 ms fast and 2.3 ms slow | 14 min (ff_hot, start-up runs) |
 | speedchange | 200 us fast, then again with SPEED falling, 2 ms in all | 9.9 min |
 | stability | a start-up transient and eight .ac runs | 0.5 min (125 °C) |
 | logic | comparator, toggle and phases, eight periods | 0.6 min |
