@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 save v(out) i(vsup)
 * 420 us: at ss and -40 C with 3.6 V the first settled edge comes at about 217 us and a period
-* takes 55 us (the thresholds scale with the supply), and a pair from the third rising edge must fit
+* takes 55 us (the thresholds scale with the supply), and OUT's first two periods must fit
 tran 0.1u 420u
 wrdata supply_3v0.txt v(out) i(vsup)
 alterparam supply=3.6

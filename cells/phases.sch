@@ -259,7 +259,7 @@ C {lab_pin.sym} 240 210 0 1 {name=l195 lab=AN_N}
 C {lab_pin.sym} 200 240 0 0 {name=l196 lab=EN}
 C {lab_pin.sym} 240 270 0 1 {name=l197 lab=VSS}
 C {lab_pin.sym} 240 240 0 1 {name=l198 lab=VSS}
-T {series pair twice the old width, so OUT keeps its rise delay} 260 270 0 0 0.2 0.2 {}
+T {series pair at twice the width of one device, so OUT keeps its rise delay} 260 270 0 0 0.2 0.2 {}
 T {RELEASE LATCH} -20 1000 0 0 0.2 0.2 {}
 T {EN follows READY in the low phase (AB high) and holds through the high phase, so OUT} -20 1020 0 0 0.2 0.2 {}
 T {is released only at a comparator edge; READY low clears it whatever the power-up state} -20 1040 0 0 0.2 0.2 {}

@@ -67,7 +67,7 @@ C {lab_pin.sym} 1080 80 0 0 {name=l45 lab=WS}
 C {lab_pin.sym} 1120 110 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 1120 80 0 1 {name=l47 lab=VSS}
 T {SUPPLY SENSE} -20 280 0 0 0.2 0.2 {}
-T {Y falls once PB is about 1 V above VSS, which needs a supply of about 2.2 V} -20 300 0 0 0.2 0.2 {}
+T {Y falls once PB is 0.7 to 0.8 V above VSS, which needs a supply of about 2 V} -20 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=MPY l=30u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l48 lab=Y}
 C {lab_pin.sym} -20 440 0 0 {name=l49 lab=PG}

@@ -92,7 +92,7 @@ Cases
        so at tt OUT rises at 10 us, falls at 18 us and rises next at 120 us. A timer that
        captures the first pair reads -82 C.
      - OUT is held low at power-up. The ready cell raises READY once PB has stopped rising and
-       stands above about 1 V, after a settling delay of 20 to 35 us, and the OUT buffer releases
+       stands 0.8 V above VSS, after a settling delay of 20 to 35 us, and the OUT buffer releases
        OUT at the first comparator edge that starts a high phase with READY up. The comparator,
        the toggle and the phases run through the hold.
      - ``startup`` bench at every corner, both speeds, -40 and 125 C (project rows

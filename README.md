@@ -60,7 +60,7 @@ after the change is stretched.
 
 OUT is held low after power-up, so that the first pair a timer captures is a true reading. The
 ready cell raises READY 20 to 35 us after the PB gate line has stopped rising and stands at least
-about 1 V above VSS, that is after the I_BE loop has finished slewing and the supply has stopped
+0.8 V above VSS, that is after the I_BE loop has finished slewing and the supply has stopped
 ramping. The OUT buffer then releases OUT at the first comparator edge that starts a high phase
 with READY up, never inside a phase. The comparator, the toggle flip-flop and the phase drivers
 run throughout the hold, and a change of SPEED does not hold OUT again. The first output edge is

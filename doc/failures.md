@@ -28,7 +28,7 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **Double edge at ff_hot.** Switch charge kicked the reference past IN by about 40 mV and the second stage stalled mid-rail. Fix: 200 fF on the reference node.
 - **A latch settled in the wrong state across one long time step.** With the default chgtol, ngspice took one 4 ns step across the whole comparator-to-toggle chain. Fix: chgtol=1e-15 in every run, 30 fF hold capacitors and weak keepers in the toggle.
 - **"Timestep too small" at the comparator decision.** A Schmitt stage after the first stage switched so fast that every retried step failed. Fix: the Schmitt stage was removed; hysteresis comes only from the switched reference taps.
-- **A ratio sense released OUT while the supply was still ramping.** The first loop sense compared a copy of I_BE with eight times a copy of I_PTAT and latched READY at the end of its delay. At 125 °C I_BE is only 2.2 times I_PTAT, and the PB line falls behind a 100 us supply ramp by up to 0.34 V without reaching that ratio, so READY rose 50 us into the ramp at 1.65 V and the first pair after the supply reached 3.0 V read 37 °C low (startup, tt, 125 °C). A PB level sense, added next, moved READY only to 2.2 V (68 us). Fix: the ready cell senses the slope of PB instead, through 1.5 pF into a diode that is biased at I_PTAT/130, so the settling delay starts only when PB has stopped rising, whatever the temperature. The PB level sense stays, so that a slow supply ramp cannot release OUT under about 2.2 V.
+- **A ratio sense released OUT while the supply was still ramping.** The first loop sense compared a copy of I_BE with eight times a copy of I_PTAT and latched READY at the end of its delay. At 125 °C I_BE is only 2.2 times I_PTAT, and the PB line falls behind a 100 us supply ramp by up to 0.34 V without reaching that ratio, so READY rose 50 us into the ramp at 1.65 V and the first pair after the supply reached 3.0 V read 37 °C low (startup, tt, 125 °C). A PB level sense, added next, moved READY only to 2.2 V (68 us). Fix: the ready cell senses the slope of PB instead, through 1.5 pF into a diode that is biased at I_PTAT/130, so the settling delay starts only when PB has stopped rising, whatever the temperature. The PB level sense stays, so that a slow supply ramp cannot release OUT under about 2 V.
 
 ## Whole circuit
 
