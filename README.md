@@ -129,7 +129,7 @@ from the times at which each run started and last wrote its log.
 | speed | a fast-mode reading, then 1.3 ms of slow mode | 9.1 min (27 °C) |
 | mismatch | one fast-mode reading per sample | 4.9 to 5.0 min per sample |
 | supply | two fast-mode readings, 420 us each | 10.9 min (125 °C) |
-| startup | a 100 us supply ramp, then 0.5 ms fast and 2.3 ms slow | 14 min (ff_hot, start-up runs) |
+| startup | a 100 us supply ramp, then 0.5 ms fast and 2.3 ms slow | 9 to 12 min (start-up runs, two at a time) |
 | speedchange | 200 us fast, then again with SPEED falling, 2 ms in all | 9.9 min |
 | stability | a start-up transient and eight .ac runs | 0.5 min (125 °C) |
 | logic | comparator, toggle and phases, eight periods | 0.6 min |
