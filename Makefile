@@ -7,7 +7,7 @@ PYTHON ?= python3
 KPYTHON ?= $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
 CONFIG := signoff/rieka_duty.toml
-CELLS := frontend chopper amplifier mirrors integrator comparator toggle phases bias
+CELLS := frontend chopper amplifier mirrors integrator comparator toggle phases bias ready
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := build/xschem-home

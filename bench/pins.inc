@@ -34,7 +34,6 @@ aanalog [bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 bit11 bit12]
 + [rise1 rise2 rise3 rise4 rise5 rise6 rise7 rise8 rise9 rise10 rise11 rise12] levels
 .model levels dac_bridge(out_low=0 out_high=1)
 
-* A reading ends at the rising edge that closes two pairs in a row after the start-up. Until the
-* output is held through start-up, the first two periods of OUT can be cut short while the
-* converter loops come up (ff_hot), so the two pairs start at the third rising edge.
-aend [bit7] [enough] levels
+* A reading ends at the rising edge that closes two pairs in a row after the first rising edge of
+* OUT, which comes once the converter loops have settled (OUT is held low until then).
+aend [bit5] [enough] levels

@@ -5,30 +5,28 @@ rieka-duty start-up from a 100 us supply ramp, both speeds
 * it holds after each reset of the control section.
 .option trtol=1
 
-* SUPPLY AND PINS
-.param speedlevel={vdd}
-vsup vsrc 0 pwl(0 0 100u {vdd})
-rsup vsrc vdd 1
-vspeed mode 0 pwl(0 0 100u {speedlevel})
-rspeed mode speed 1k
-xdut vdd 0 speed out rieka_duty
-cout out 0 1p
+.include bench/pins.inc
+.param ramp=100u
 
 .control
 set wr_singlescale
 set wr_vecnames
-* OUT and the supply for the first edge; the two self-biased loops at the end of each run: the
+* OUT and the supply for the first pair; the two self-biased loops at the end of each run: the
 * bias reference's resistor top and both sides of the PTAT core (review, start-up)
 set measured = ( v(out) v(vdd) v(xdut.xconv.xbias.rs) )
 set measured = ( $measured v(xdut.xconv.sa) v(xdut.xconv.ta) v(xdut.xconv.sb) v(xdut.xconv.tb) )
-save $measured
-tran 0.1u 0.3m
+save $measured v(enough)
+
+* Each run holds five rising edges of OUT: the first pair and a settled pair two edges later
+stop when v(enough) > 0.5
+tran 0.1u 1m
+rusage all
 wrdata startup_fast.txt $measured
 alterparam speedlevel=0
 reset
-* the slow run ends at its first falling edge of OUT
-stop when v(vdd) > 3.0 when v(out) < 1.0
-tran 0.1u 1.2m
+stop when v(enough) > 0.5
+tran 0.1u 4m
+rusage all
 wrdata startup_slow.txt $measured
 .endc
 .end

@@ -99,6 +99,34 @@ Cases
        extraction; there is no ``extracted`` key.
      - ``function_drawn`` (signoff/frontend.toml), and every whole-circuit row, which now
        simulates the extracted front end.
+   * - R9
+     - major
+     - At power-up the I_BE amplifier slews PB for about 60 us while INT sits at the upper rail,
+       so at tt OUT rises at 10 us, falls at 18 us and rises next at 120 us. A timer that
+       captures the first pair reads -82 C.
+     - OUT is held low at power-up. The ready cell raises READY once PB has stopped rising and
+       stands 0.8 V above VSS, after a settling delay of 20 to 35 us, and the OUT buffer releases
+       OUT at the first comparator edge that starts a high phase with READY up. The comparator,
+       the toggle and the phases run through the hold.
+     - ``startup`` bench at every corner, both speeds, -40 and 125 C (project rows
+       startup_pair_fast and startup_pair_slow, within 0.05 C); ``logic`` bench (hold_errors).
+   * - R11
+     - minor
+     - The slow start-up run stopped on v(vdd) > 3.0, which never holds at a 3.0 V corner, while
+       the post-script measured from 3.0 V less 1 mV.
+     - One threshold, 2.999 V, in tools/pair.py. The deck no longer stops on the supply.
+     - ``startup`` bench; tests/test_pair.py (a 3.0 V corner).
+   * - S3
+     - major
+     - Gating OUT on a timer cuts into a high phase (first pair -27 C, or -62 C with a runt that
+       also clocks the toggle), and a hold that forces the low phase stretches the first high
+       phase (+50 C). The second pair is right in each case.
+     - The release latch in phases follows READY only in a low phase and holds through the high
+       phase, so OUT can rise only with the comparator. READY low clears it at power-up, whatever
+       its state. The toggle runs from CLOCK, ahead of the gate.
+     - ``logic`` bench: READY rises inside a high phase, OUT must first rise at the next
+       comparator edge (release_ns) and Q keeps toggling meanwhile (held_toggle_ns); the
+       ``startup`` rows.
 
 Results
 -------
@@ -166,6 +194,23 @@ on a clean clone of main at the commit "Set trtol again after each reset in the 
      - 65.1, 64.4 and 65.4 degrees at tt, ss_cold and ff_hot, worst of DUMP alone and the gap
        cases; offset 0.19 to 0.20 mV.
      - ``signoff sim signoff/rieka_duty.toml follower --corner tt``; CI run
+   * - R9
+     - Met at tt, ss_cold and ff_hot, -40 and 125 C. The pair from the first rising edge of OUT
+       after the supply reaches 3.0 V reads -0.00023 to 0.00005 C from a settled pair in fast
+       mode and -0.00002 to 0.0014 C in slow mode. That edge is OUT's first edge, 0.061 to
+       0.117 ms after the supply reaches 3.0 V in fast mode and 0.250 to 0.434 ms in slow mode.
+       Before the fix, at tt and -40 C, OUT rose 40 us before the supply reached 3.0 V and the
+       pair from that edge read 44 C low.
+     - ``signoff sim signoff/rieka_duty.toml startup --corner ss_cold`` (and tt, ff_hot)
+   * - R11
+     - One threshold, 2.999 V, at every corner. The test of a 3.0 V corner in
+       tests/test_pair.py passes.
+     - ``python3 -m pytest tests``; the startup runs of R9
+   * - S3
+     - No error at tt, ss_cold or ff_hot. OUT first rises 0.81 to 0.99 ns after the comparator
+       edge that follows READY, and Q toggles 1.75 to 1.92 ns after the comparator edge inside
+       the hold. Q still follows each rising edge of OUT by 0.8 to 1.0 ns.
+     - ``signoff sim signoff/rieka_duty.toml logic --corner ss_cold`` (and tt, ff_hot)
    * - start-up
      - Both self-biased loops reach their operating points at -40 and 125 C at every corner, in
        both speeds. At the end of each startup run the bias reference's resistor carries 119 to

@@ -124,18 +124,48 @@ def supply_of(folder, stem, vdd, slope):
     return -mean_between(table["time"], table["i(vsup)"], start, end)
 
 
-def first_edge(folder, stem, vdd, after):
-    """Time from the supply reaching `after` volts to the first falling edge of OUT."""
-    table = load(Path(folder) / f"{stem}.txt")
-    time, supply = table["time"], table["v(vdd)"]
-    reached = crossings(time, supply, after, True)
+# The supply counts as up at 3.0 V less 1 mV, at every corner: at a 3.0 V corner the pin settles
+# 1 ohm times the supply current below its source and never reaches 3.0 V itself.
+SUPPLY_UP = 2.999
+
+
+def supply_up(time, supply, level=SUPPLY_UP):
+    """The time at which the supply first reaches `level`."""
+    reached = crossings(time, supply, level, True)
     if not len(reached):
-        raise Unreadable(f"the supply never reached {after} V")
-    falls = crossings(time, table["v(out)"], vdd / 2, False)
-    falls = falls[falls > reached[0]]
-    if not len(falls):
-        raise Unreadable("OUT never fell after the supply came up")
-    return falls[0] - reached[0]
+        raise Unreadable(f"the supply never reached {level} V")
+    return reached[0]
+
+
+def first_pair(time, supply, out, level):
+    """The pair that starts at the first rising edge of OUT after the supply is up, against a settled pair.
+
+    The settled pair is the last complete pair that starts an even number of rising edges later,
+    so that both pairs begin in the same chopper state; it must begin two rising edges or more
+    after the first. Returns the time from the supply being up to the first edge of OUT in either
+    direction, the time to the first rising edge, and the duty of the first pair less that of the
+    settled pair.
+    """
+    up = supply_up(time, supply)
+    found = [one for one in pairs(time, out, level) if one[2] > up]
+    if len(found) < 3:
+        raise Unreadable(f"two pairs after the supply was up need 5 rising edges of OUT, and the run holds {len(found)} pairs")
+    settled = found[2 * ((len(found) - 1) // 2)]
+    falls = crossings(time, out, level, False)
+    falls = falls[falls > up]
+    rise = found[0][2]
+    edge = min(rise, falls[0]) if len(falls) else rise
+    return edge - up, rise - up, found[0][0] - settled[0]
+
+
+def startup_of(folder, stem, vdd, speed, slope):
+    """Start-up figures of one speed: the first output edge and the first pair, times in ms."""
+    table = load(Path(folder) / f"{stem}.txt")
+    for needed in ("v(vdd)", "v(out)"):
+        if needed not in table:
+            raise Unreadable(f"{stem}.txt has no column {needed}")
+    edge, rise, difference = first_pair(table["time"], table["v(vdd)"], table["v(out)"], vdd / 2)
+    return [(f"{speed}_ms", edge * 1e3), (f"{speed}_pair_ms", rise * 1e3), (f"{speed}_pair_c", difference / slope)]
 
 
 # PB within this band of its end-of-phase value counts as settled: 0.1 mV on the PB gate line moves
@@ -290,8 +320,7 @@ def figures(bench, folder, vdd):
     if bench == "startup":
         found = []
         for speed in ("fast", "slow"):
-            # at a 3.0 V corner the supply pin settles 1 ohm times the supply current below 3.0 V
-            found.append((f"{speed}_ms", first_edge(folder, f"startup_{speed}", vdd, min(3.0, vdd - 1e-3)) * 1e3))
+            found += startup_of(folder, f"startup_{speed}", vdd, speed, slope)
             found += loops_at_end(folder, f"startup_{speed}", speed)
         return found
     if bench == "mismatch":
