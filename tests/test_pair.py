@@ -302,3 +302,26 @@ def test_stamp_of_a_missing_or_empty_table_fails(tmp_path):
     (tmp_path / "empty.csv").write_text("")
     with pytest.raises(ValueError):
         stamp.stamp(tmp_path / "empty.csv", tmp_path / "out.csv", "abc123")
+
+
+def test_loops_at_end_reads_before_the_last_swap(tmp_path, monkeypatch):
+    # dV_BE of 45 mV on side A until the last rising edge of OUT at 100 us, then a swap in progress
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    time = np.linspace(0, 100.2e-6, 5011)
+    out = np.where((time % 40e-6) > 20e-6, 3.3, 0.0)
+    out[time >= 100e-6] = 3.3
+    swapped = time >= 100e-6
+    columns = {"v(out)": out, "v(xdut.xconv.xbias.rs)": np.full_like(time, 0.15),
+               "v(xdut.xconv.sa)": np.where(swapped, 0.70, 0.745), "v(xdut.xconv.ta)": np.full_like(time, 0.70),
+               "v(xdut.xconv.sb)": np.full_like(time, 0.65), "v(xdut.xconv.tb)": np.where(swapped, 0.648, 0.65)}
+    lines = ["time " + " ".join(columns)] + [
+        f"{t:.9e} " + " ".join(f"{values[index]:.6e}" for values in columns.values()) for index, t in enumerate(time)]
+    (tmp_path / "startup_fast.txt").write_text("\n".join(lines) + "\n")
+    named = dict(pair.loops_at_end(tmp_path, "startup_fast", "fast", 3.3))
+    ideal = pair.BOLTZMANN_OVER_Q * 300.15 * np.log(8)
+    assert named["fast_dvbe_ratio"] == pytest.approx(0.045 / ideal, rel=1e-3)
+    assert named["fast_bias_mv"] == pytest.approx(150)
+    with pytest.raises(pair.Unreadable):
+        (tmp_path / "startup_slow.txt").write_text("\n".join(lines[:1] + [line.replace("3.300000e+00", "0.000000e+00")
+                                                                           for line in lines[1:]]) + "\n")
+        pair.loops_at_end(tmp_path, "startup_slow", "slow", 3.3)

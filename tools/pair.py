@@ -250,13 +250,18 @@ BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
 KELVIN = 273.15
 
 
-def loops_at_end(folder, stem, speed):
-    """The two self-biased loops at the end of a start-up run: the voltage on the bias reference's
-    resistor (0 V if the reference stalls) and dV_BE across the R_PTAT of the one-unit side, as a
-    share of (kT/q) ln 8 at the run's temperature (0 if the PTAT core stalls; about 1.02 from the
-    npn's emission coefficient)."""
+def loops_at_end(folder, stem, speed, vdd):
+    """The two self-biased loops at the end of a start-up run, 1 us before the last rising edge of
+    OUT (the run stops just after that edge, in the middle of a chopper swap): the voltage on the
+    bias reference's resistor (0 V if the reference stalls) and dV_BE across the R_PTAT of the
+    one-unit side, as a share of (kT/q) ln 8 at the run's temperature (0 if the PTAT core stalls;
+    about 1.02 from the npn's emission coefficient)."""
     table = load(Path(folder) / f"{stem}.txt")
-    last = {name: float(values[-1]) for name, values in table.items()}
+    rises = crossings(table["time"], table["v(out)"], vdd / 2, True)
+    if not len(rises):
+        raise Unreadable(f"OUT never rose in {stem}.txt")
+    when = rises[-1] - 1e-6
+    last = {name: float(np.interp(when, table["time"], values)) for name, values in table.items()}
     dvbe = max(abs(last["v(xdut.xconv.sa)"] - last["v(xdut.xconv.ta)"]),
                abs(last["v(xdut.xconv.sb)"] - last["v(xdut.xconv.tb)"]))
     ideal = BOLTZMANN_OVER_Q * (float(os.environ["SIGNOFF_TEMP"]) + KELVIN) * math.log(8)
@@ -321,7 +326,7 @@ def figures(bench, folder, vdd):
         found = []
         for speed in ("fast", "slow"):
             found += startup_of(folder, f"startup_{speed}", vdd, speed, slope)
-            found += loops_at_end(folder, f"startup_{speed}", speed)
+            found += loops_at_end(folder, f"startup_{speed}", speed, vdd)
         return found
     if bench == "mismatch":
         duty = duty_of(folder, "mismatch", vdd, slope)[0]
