@@ -18,6 +18,7 @@ all: netlist
 netlist: $(NETLISTS)
 
 build/netlist/mirrors.spice: cells/dump_follower.sch cells/dump_follower.sym
+build/netlist/amplifier.spice: cells/amplifier.sym
 
 # xschem needs a writable HOME with a .xschem folder, even in CI
 build/netlist/%.spice: cells/%.sch

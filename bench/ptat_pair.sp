@@ -7,7 +7,7 @@ xbias  vdd 0 pc nc iba ibb ibc ibd pg bias
 xfront vdd 0 pg pc eight one copy sa ta sb tb rbe frontend
 xchop  vdd 0 steer steerb chop chopb eight one sa ta sb tb ina inb vbe chopper
 xptat  vdd 0 ina inb pg chop chopb iba cma amplifier
-xcma cma pg cap_cmim w=18u l=18u m=1
+xcma cma pg cap_cmim w=39u l=39u m=1
 
 * NEIGHBOURS
 * PTAT sink of the mirrors cell, the I_BE amplifier and follower bias diodes, R_BE idle

@@ -10,30 +10,30 @@ C {lab_pin.sym} 80 100 0 0 {name=l2 lab=IBIAS}
 C {lab_pin.sym} 120 130 0 1 {name=l3 lab=IBIAS}
 C {lab_pin.sym} 120 100 0 1 {name=l4 lab=VDD}
 T {bias diode} 130 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 100 0 0 {name=MT l=8u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 100 0 0 {name=MT l=8u w=w_tail ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 70 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 340 100 0 0 {name=l6 lab=IBIAS}
 C {lab_pin.sym} 380 130 0 1 {name=l7 lab=TAIL}
 C {lab_pin.sym} 380 100 0 1 {name=l8 lab=VDD}
-T {tail, half of IBIAS} 390 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 100 0 0 {name=M1 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {tail, IBIAS x w_tail/4u} 390 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 100 0 0 {name=M1 l=l_in w=w_in ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 70 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 600 100 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 640 130 0 1 {name=l11 lab=F1}
 C {lab_pin.sym} 640 100 0 1 {name=l12 lab=TAIL}
-T {input pair, own well, low gm} 650 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 880 100 0 0 {name=M2 l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {input pair, own well, sized per instance} 650 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 100 0 0 {name=M2 l=l_in w=w_in ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 70 0 1 {name=l13 lab=TAIL}
 C {lab_pin.sym} 860 100 0 0 {name=l14 lab=INN}
 C {lab_pin.sym} 900 130 0 1 {name=l15 lab=F2}
 C {lab_pin.sym} 900 100 0 1 {name=l16 lab=TAIL}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1140 100 0 0 {name=MS1 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 100 0 0 {name=MS1 l=l_top w=w_top ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 70 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 1120 100 0 0 {name=l18 lab=IBIAS}
 C {lab_pin.sym} 1160 130 0 1 {name=l19 lab=P1}
 C {lab_pin.sym} 1160 100 0 1 {name=l20 lab=VDD}
-T {top sources} 1170 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MS2 l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {top sources, strong inversion, sized per instance} 1170 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MS2 l=l_top w=w_top ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1380 100 0 0 {name=l22 lab=IBIAS}
 C {lab_pin.sym} 1420 130 0 1 {name=l23 lab=P2}
@@ -48,23 +48,23 @@ C {lab_pin.sym} 380 290 0 1 {name=l29 lab=P2}
 C {lab_pin.sym} 340 320 0 0 {name=l30 lab=VCP}
 C {lab_pin.sym} 380 350 0 1 {name=l31 lab=X2}
 C {lab_pin.sym} 380 320 0 1 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 320 0 0 {name=MNC1 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 620 320 0 0 {name=MNC1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 640 290 0 1 {name=l33 lab=X1}
 C {lab_pin.sym} 600 320 0 0 {name=l34 lab=VCN}
 C {lab_pin.sym} 640 350 0 1 {name=l35 lab=F1}
 C {lab_pin.sym} 640 320 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 320 0 0 {name=MNC2 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 320 0 0 {name=MNC2 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 290 0 1 {name=l37 lab=X2}
 C {lab_pin.sym} 860 320 0 0 {name=l38 lab=VCN}
 C {lab_pin.sym} 900 350 0 1 {name=l39 lab=F2}
 C {lab_pin.sym} 900 320 0 1 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 320 0 0 {name=MM1 l=8u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 320 0 0 {name=MM1 l=l_sink w=w_sink ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 290 0 1 {name=l41 lab=F1}
 C {lab_pin.sym} 1120 320 0 0 {name=l42 lab=G}
 C {lab_pin.sym} 1160 350 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1160 320 0 1 {name=l44 lab=VSS}
-T {output mirror} 1170 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 320 0 0 {name=MM2 l=8u w=12u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {output mirror, moderate inversion, sized per instance} 1170 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 320 0 0 {name=MM2 l=l_sink w=w_sink ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 290 0 1 {name=l45 lab=F2}
 C {lab_pin.sym} 1380 320 0 0 {name=l46 lab=G}
 C {lab_pin.sym} 1420 350 0 1 {name=l47 lab=VSS}
@@ -90,22 +90,22 @@ C {lab_pin.sym} 900 510 0 1 {name=l61 lab=Y}
 C {lab_pin.sym} 860 540 0 0 {name=l62 lab=CHOPB}
 C {lab_pin.sym} 900 570 0 1 {name=l63 lab=X2}
 C {lab_pin.sym} 900 540 0 1 {name=l64 lab=VSS}
-C {sg13g2_pr/rppd.sym} 1140 540 0 0 {name=RZ w=1u l=460u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1140 540 0 0 {name=RZ w=1u l=l_zero model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 510 0 1 {name=l65 lab=Y}
 C {lab_pin.sym} 1140 570 0 1 {name=l66 lab=CMIL}
-T {nulling resistor, about 120 k} 1170 480 0 0 0.2 0.2 {}
+T {nulling resistor, 120 k at l_zero=460u} 1170 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 760 0 0 {name=MO l=2u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 730 0 1 {name=l67 lab=OUT}
 C {lab_pin.sym} 80 760 0 0 {name=l68 lab=Y}
 C {lab_pin.sym} 120 790 0 1 {name=l69 lab=VSS}
 C {lab_pin.sym} 120 760 0 1 {name=l70 lab=VSS}
 T {second stage, weak inversion} 130 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 760 0 0 {name=MOL l=8u w=28u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 760 0 0 {name=MOL l=8u w=w_load ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 730 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 340 760 0 0 {name=l72 lab=IBIAS}
 C {lab_pin.sym} 380 790 0 1 {name=l73 lab=OUT}
 C {lab_pin.sym} 380 760 0 1 {name=l74 lab=VDD}
-T {load, 7 x IBIAS} 390 700 0 0 0.2 0.2 {}
+T {load, IBIAS x w_load/4u} 390 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 760 0 0 {name=MVN l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 730 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 600 760 0 0 {name=l76 lab=IBIAS}
@@ -118,13 +118,13 @@ C {lab_pin.sym} 860 760 0 0 {name=l80 lab=VCN}
 C {lab_pin.sym} 900 790 0 1 {name=l81 lab=M}
 C {lab_pin.sym} 900 760 0 1 {name=l82 lab=VSS}
 T {16 x the cascode density} 910 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1140 760 0 0 {name=MDM l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1140 760 0 0 {name=MDM l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 730 0 1 {name=l83 lab=M}
 C {lab_pin.sym} 1120 760 0 0 {name=l84 lab=M}
 C {lab_pin.sym} 1160 790 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 1160 760 0 1 {name=l86 lab=VSS}
 T {second-stage density} 1170 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1400 760 0 0 {name=MVP l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 760 0 0 {name=MVP l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 730 0 1 {name=l87 lab=VCP}
 C {lab_pin.sym} 1380 760 0 0 {name=l88 lab=M}
 C {lab_pin.sym} 1420 790 0 1 {name=l89 lab=VSS}
