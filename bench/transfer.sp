@@ -26,6 +26,15 @@ set measured = ( $measured v(xdut.xconv.xfront.n1) v(xdut.xconv.xfront.n9) v(xdu
 set measured = ( $measured @n.xdut.xconv.xfront.xmu1.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.xmc1.nsg13_hv_pmos[vdss] )
 set measured = ( $measured @n.xdut.xconv.xfront.xmu9.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.xmc9.nsg13_hv_pmos[vdss] )
 set measured = ( $measured @n.xdut.xconv.xfront.xmu10.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.xmc10.nsg13_hv_pmos[vdss] )
+* V_DS and V_DSsat of the folding sinks and NMOS cascodes of both amplifiers (review case S2)
+set measured = ( $measured @n.xdut.xconv.xptat.xmm1.nsg13_hv_nmos[vds] @n.xdut.xconv.xptat.xmm1.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xptat.xmm2.nsg13_hv_nmos[vds] @n.xdut.xconv.xptat.xmm2.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xptat.xmnc1.nsg13_hv_nmos[vds] @n.xdut.xconv.xptat.xmnc1.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xptat.xmnc2.nsg13_hv_nmos[vds] @n.xdut.xconv.xptat.xmnc2.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xvbe.xmm1.nsg13_hv_nmos[vds] @n.xdut.xconv.xvbe.xmm1.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xvbe.xmm2.nsg13_hv_nmos[vds] @n.xdut.xconv.xvbe.xmm2.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xvbe.xmnc1.nsg13_hv_nmos[vds] @n.xdut.xconv.xvbe.xmnc1.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xvbe.xmnc2.nsg13_hv_nmos[vds] @n.xdut.xconv.xvbe.xmnc2.nsg13_hv_nmos[vdss] )
 save $measured
 option temp=-40
 tran 0.1u 360u

@@ -209,3 +209,32 @@ def test_swap_settling_needs_swaps_in_the_pair():
     table, swaps = chopped_gate(0.9)
     with pytest.raises(pair.Unreadable):
         pair.swap_settling(table, 0.0, swaps[0] - 1e-6, 1.65)
+
+
+def test_amplifier_margins_take_the_smaller_device_in_both_orders():
+    time = np.linspace(0, 1e-5, 11)
+    for small in ("xmm1", "xmm2"):
+        table = {"time": time}
+        for amplifier in ("xptat", "xvbe"):
+            for device in ("xmm1", "xmm2", "xmnc1", "xmnc2"):
+                name = f"@n.xdut.xconv.{amplifier}.{device}.nsg13_hv_nmos"
+                table[f"{name}[vds]"] = np.full(11, 0.5)
+                table[f"{name}[vdss]"] = np.full(11, 0.1)
+        table[f"@n.xdut.xconv.xvbe.{small}.nsg13_hv_nmos[vds]"] = np.linspace(0.5, 0.2, 11)
+        margins = pair.amplifier_margins(table, 0, 1e-5)
+        assert margins["xvbe", "sink"] == pytest.approx(0.1)
+        assert margins["xptat", "sink"] == pytest.approx(0.4)
+        assert margins["xvbe", "cascode"] == pytest.approx(0.4)
+        # a window that ends before the dip sees less of it
+        assert pair.amplifier_margins(table, 0, 5.5e-6)["xvbe", "sink"] == pytest.approx(0.25)
+    # a short dip at a swap is blanked, one later is not
+    dip = f"@n.xdut.xconv.xptat.xmnc2.nsg13_hv_nmos[vds]"
+    table[dip] = np.full(11, 0.5)
+    table[dip][3] = 0.0
+    assert pair.amplifier_margins(table, 0, 1e-5)["xptat", "cascode"] == pytest.approx(-0.1)
+    assert pair.amplifier_margins(table, 0, 1e-5, [2.9e-6])["xptat", "cascode"] == pytest.approx(0.4)
+    assert pair.amplifier_margins(table, 0, 1e-5, [3.05e-6])["xptat", "cascode"] == pytest.approx(0.4)
+    assert pair.amplifier_margins(table, 0, 1e-5, [2.0e-6])["xptat", "cascode"] == pytest.approx(-0.1)
+    del table["@n.xdut.xconv.xptat.xmnc2.nsg13_hv_nmos[vdss]"]
+    with pytest.raises(KeyError):
+        pair.amplifier_margins(table, 0, 1e-5)

@@ -180,10 +180,34 @@ def stack_margin(table, start, end):
     return float(min(np.min(margin[keep]) for margin in margins))
 
 
+# The folding nodes of the PTAT amplifier jump for about 40 ns in the break-before-make gap of each
+# chopper swap, which starts a few ns before CHOP crosses half the supply, so the headroom is read
+# outside this window around each swap.
+SWAP_BLANK = (0.1e-6, 0.5e-6)
+
+
+def amplifier_margins(table, start, end, swaps=()):
+    """Smallest V_DS less V_DSsat of the folding sinks and of the NMOS cascodes of each amplifier,
+    between start and end and outside SWAP_BLANK around each swap: {(amplifier, "sink" or "cascode"): volts}."""
+    time = table["time"]
+    keep = (time >= start) & (time <= end)
+    before, after = SWAP_BLANK
+    for swap in swaps:
+        keep &= ~((time >= swap - before) & (time < swap + after))
+    margins = {}
+    for amplifier in ("xptat", "xvbe"):
+        for role, devices in (("sink", ("xmm1", "xmm2")), ("cascode", ("xmnc1", "xmnc2"))):
+            device = "@n.xdut.xconv.{}.{}.nsg13_hv_nmos[{}]"
+            margins[amplifier, role] = float(min(
+                np.min(table[device.format(amplifier, name, "vds")][keep] - table[device.format(amplifier, name, "vdss")][keep])
+                for name in devices))
+    return margins
+
+
 def transfer_details(folder, vdd):
-    """PB's settling after the swaps (review case R1) and the front end's headroom (case R4),
-    over the transfer bench's three temperatures."""
-    settle, excursion, reversals, margin = 0.0, 0.0, 0, math.inf
+    """PB's settling after the swaps (review case R1), the front end's headroom (case R4) and the
+    amplifiers' folding headroom (case S2), over the transfer bench's three temperatures."""
+    settle, excursion, reversals, margin, folding = 0.0, 0.0, 0, math.inf, {}
     for name in ("m40", "27", "125"):
         table = load(Path(folder) / f"transfer_{name}.txt")
         for needed in ("v(xdut.pb)", "v(xdut.chop)", "v(vdd)"):
@@ -194,12 +218,18 @@ def transfer_details(folder, vdd):
         settle, excursion = max(settle, one_settle), max(excursion, one_excursion)
         reversals = max(reversals, one_reversals)
         margin = min(margin, stack_margin(table, start, end))
+        level = vdd / 2
+        swaps = np.concatenate([crossings(table["time"], table["v(xdut.chop)"], level, rising) for rising in (True, False)])
+        for key, value in amplifier_margins(table, start, end, swaps).items():
+            folding[key] = min(folding.get(key, math.inf), value)
         if name == "m40":
             keep = (table["time"] >= start) & (table["time"] <= end)
             cold = [float(np.mean(table[f"v(xdut.xconv.{line})"][keep])) for line in ("eight", "one")]
     return [("pb_settle_us", settle * 1e6), ("pb_excursion_mv", excursion * 1e3),
             ("pb_reversals", reversals), ("eight_v_cold", cold[0]), ("one_v_cold", cold[1]),
-            ("stack_margin_mv", margin * 1e3)]
+            ("stack_margin_mv", margin * 1e3)] + [
+            (f"{dict(xptat='ptat', xvbe='ibe')[amplifier]}_{role}_margin_mv", value * 1e3)
+            for (amplifier, role), value in folding.items()]
 
 
 BOLTZMANN_OVER_Q = 8.617333e-5  # V/K
