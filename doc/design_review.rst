@@ -86,6 +86,49 @@ Cases
      - Shown by its own bench, DUMP alone and in the gap with 6 pF and 48 pF behind the gates.
      - ``follower`` bench, at least 45 degrees at every corner (project row
        stability_follower), and its offset (follower_offset).
+   * - R8
+     - critical
+     - The mismatch row read a mean of -1.03 C and a sigma of 1.71 C over 30 samples at tt. The one
+       amplifier cell, sized for chopping, has about 4.7 mV sigma of offset. The I_BE instance is
+       not chopped, so its offset reaches I_BE whole (about 1.3 C sigma), and the PTAT instance
+       leaves a second-order residual (S6).
+     - The sizes of the input pair, top sources and folding sinks, and the tail, load and nulling
+       resistor, are instance parameters of the one cell. The I_BE instance gets about 0.5 mV
+       sigma and the PTAT instance about 1 mV (S1, S2, S6).
+     - ``breakdown`` bench: the pair-averaged DC error at tt with mismatch in one device group
+       or one amplifier instance at a time; the ``mismatch`` row; ``make mismatch``.
+   * - R12
+     - minor
+     - The PTAT loop's worst phase margin was 50.8 degrees, 5.8 degrees above the limit, and R8
+       changes the amplifier.
+     - The PTAT Miller capacitor grows with the input pair's gm (39 um square), which also
+       lowers the nulling zero into the loop's band.
+     - ``stability`` bench at -40 and 125 C at every corner.
+   * - S1
+     - critical
+     - Folding sinks of 600 to 1100 um^2 in the PTAT instance put the mirror pole at the PTAT
+       loop's crossover and cost it 13 to 19 degrees.
+     - The large sinks go to the I_BE instance only (22u/44u). The PTAT sinks are 17u/12u, so the
+       mirror pole stays near 1 MHz. The I_BE instance has twice the Miller capacitor (122 um
+       square), twice the tail and load, and half the nulling resistor (230 um).
+     - ``stability`` bench at every corner; PB settling after a swap in the ``transfer`` bench.
+   * - S2
+     - critical
+     - A low-gm/I output mirror does not fit under the second stage's gate at ff_hot, so sinks and
+       cascodes go into triode.
+     - The sinks take their share of the offset from area at moderate inversion, with V_DSsat
+       under 0.2 V at ff_hot. The NMOS cascodes are 2u/2u, and the diode under the cascode bias
+       and its copy to the PMOS cascode bias are 8u/2u, which moves the folding node about 40 mV
+       down. Only the PMOS top sources run at low gm/I.
+     - ``transfer`` bench at ff_hot: ptat_sink_margin_mv, ptat_cascode_margin_mv,
+       ibe_sink_margin_mv, ibe_cascode_margin_mv.
+   * - S6
+     - critical
+     - The pair cancels the PTAT amplifier's offset only to first order. The residual is second
+       order and always negative, -1.44 C at 4.7 mV.
+     - The PTAT instance gets a larger input pair near weak inversion (64u/4u), twice the tail,
+       larger top sources (2u/16u) and sinks (17u/12u), for about 1 mV sigma.
+     - ``breakdown`` bench, PTAT amplifier alone (its mean and sigma); the ``mismatch`` row.
 
 Results
 -------
@@ -94,6 +137,9 @@ All figures are from schematic simulations with the estimated wire loads of circ
 "CI run" is ``bash .ci/run`` (``make test``, which runs ``signoff run signoff/rieka_duty.toml``)
 on a clean clone of main at the commit "Set trtol again after each reset in the benches, ...";
 "line run" is ``make line``; block runs were made with ``signoff sim`` on the bench named.
+The rows of the second review (R8, R12, S1, S2, S6) and the R5 row come from ``signoff sim``
+runs at the commit "Transfer bench: V_DS margins of the amplifiers' folding sinks ...", after
+the amplifier was resized. The R1 figures are from before that change.
 
 .. list-table::
    :header-rows: 1
@@ -129,9 +175,9 @@ on a clean clone of main at the commit "Set trtol again after each reset in the 
      - ``signoff sim signoff/rieka_duty.toml logic --corner ss_cold``;
        CI run, transfer bench at ss_cold (eight_v_cold, one_v_cold, stack_margin_mv)
    * - R5
-     - Held. With 1 mV planted in the output mirror, each chopper state moves by 3.46 mV at the
-       input (I_PTAT 943.8 and 1070.3 nA), but the pair average moves from 1.481 to 1.561 uV,
-       0.08 uV, and I_PTAT stays at 1007.1 nA.
+     - Held. With 1 mV planted in the output mirror, each chopper state moves by 0.96 mV at the
+       input (I_PTAT 989.4 and 1024.7 nA), but the pair average moves from 0.613 to 0.662 uV,
+       0.05 uV, and I_PTAT stays at 1007.0 nA.
      - ``make r5``
    * - R6
      - Duty 0.436 at 27 C, tt. With R_BE/R_PTAT = 16/5 the quantity f/(M(1-M)), which follows
@@ -153,6 +199,36 @@ on a clean clone of main at the commit "Set trtol again after each reset in the 
      - 65.1, 64.4 and 65.4 degrees at tt, ss_cold and ff_hot, worst of DUMP alone and the gap
        cases; offset 0.19 to 0.20 mV.
      - ``signoff sim signoff/rieka_duty.toml follower --corner tt``; CI run
+   * - R8
+     - Breakdown of the pair-averaged DC error at tt, 30 seeds, against the same bench without
+       mismatch (C): npn13G2 mean -0.059, sigma 0.129; sg13_hv PMOS -0.080, 0.321; sg13_hv NMOS
+       -0.045, 0.218; rppd +0.003, 0.054; cap_cmim 0, 0 (no DC effect); PTAT amplifier alone
+       -0.064, 0.083; I_BE amplifier alone -0.001, 0.141 (about 0.52 mV); all together -0.026,
+       0.403. The amplifiers are no longer the main part: with every MOS outside them held, the
+       front end's PMOS alone give 0.321 C sigma and the mirrors' NMOS alone 0.278 C (30 seeds,
+       same bench). The ``mismatch`` row and ``make mismatch`` have not been run on this design.
+     - ``signoff sim signoff/rieka_duty.toml breakdown --corner tt`` (13.5 min)
+   * - R12, S1
+     - PTAT loop 66.2 to 78.9 degrees, crossing at 177 to 344 kHz; I_BE loop 71.7 to 84.3
+       degrees, crossing at 52 to 152 kHz (tt, ss_cold and ff_hot at -40 and 125 C; the worst
+       of both is at ff_hot and -40 C). After each swap at ff_hot, PB is kicked by up to 1.11 mV,
+       swings back once each way and stays within 0.1 mV of its end value 2.09 us after the swap
+       (pb_settle_us, pb_excursion_mv, pb_reversals = 2); at tt 0.80 mV and 1.74 us. The
+       planted Miller capacitor of half width gives the PTAT loop 36.4 to 43.5 degrees at tt and
+       27.1 to 35.3 degrees at ff_hot.
+     - ``signoff sim signoff/rieka_duty.toml stability --corner tt`` (and ss_cold, ff_hot), also
+       on a copy patched with tests/faults/ptat_miller_cap_width.patch at tt and ff_hot;
+       ``transfer`` at tt and ff_hot
+   * - S2
+     - At ff_hot, over -40, 27 and 125 C and outside the 40 ns break-before-make gap of each
+       swap, the smallest V_DS less V_DSsat is 74 mV for the PTAT sinks, 28 mV for the PTAT
+       cascodes, 80 mV for the I_BE sinks and 37 mV for the I_BE cascodes. The sinks' V_DSsat is
+       0.193 V (PTAT) and 0.198 V (I_BE) at 125 C.
+     - ``signoff sim signoff/rieka_duty.toml transfer --corner ff_hot``
+   * - S6
+     - The PTAT amplifier alone moves the pair by a mean of -0.064 C with a sigma of 0.083 C,
+       the second-order residual of about 1 mV sigma of offset (first cut: -1.03 C mean).
+     - ``breakdown`` bench at tt, case ptat_amplifier
    * - start-up
      - Both self-biased loops reach their operating points at -40 and 125 C at every corner, in
        both speeds. At the end of each startup run the bias reference's resistor carries 119 to

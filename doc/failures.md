@@ -11,7 +11,11 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **PC picked up the PB swing through the mirror cascodes.** Fix: 2.4 pF of decoupling on PC and on NC.
 - **The I_BE loop crossed above the 200 kHz transit frequency of its W=10u L=60u converter units.** Fix: IBB of 0.5 uA, an 11 pF Miller capacitor and a 120 kohm nulling resistor (crossover 34 to 117 kHz).
 - **The PTAT pair error was 519 uV at ff_hot**, with the NMOS cascode and the output mirror near triode. Fix: a two-diode cascode bias that tracks the second-stage gate, and a wide output mirror (1.7 to 4.9 uV).
-- **The I_BE amplifier's offset is 4.7 mV sigma** against the 0.5 mV of the budget (20 samples at tt). The PTAT instance is chopped and hides its offset; the I_BE instance is not. Not fixed: it needs a large-area, strong-inversion mirror and top sources, or chopping of the I_BE amplifier too. It explains most of the mismatch row's 1.71 °C sigma.
+- **The I_BE amplifier's offset was 4.7 mV sigma** against the 0.5 mV of the budget (20 samples at tt), and the chopped PTAT instance, with the same small devices, left a second-order residual of about -1 °C in the pair. Together they gave the mismatch row's mean of -1.03 °C and sigma of 1.71 °C. Fix: the input pair, top sources, folding sinks, tail, load and nulling resistor of the one amplifier cell are instance parameters. The input pairs run near weak inversion (gm/I about 18 to 20), and each instance has its own sizes. The breakdown bench gives the figures of each instance alone (doc/design_review.rst, R8 and S6).
+- **The folding sinks and NMOS cascodes had no headroom at ff_hot.** With sinks near V_DSsat of 0.25 V in the first resized I_BE instance, and the PTAT instance's cascodes 13 mV inside V_DSsat even before the change, the transfer bench at ff_hot showed margins of -13 to +44 mV at 125 °C. Fix: sinks sized for V_DSsat under 0.2 V at ff_hot, wider NMOS cascodes (2u/2u), and the diode under the cascode bias and its copy 8u/2u, which lowers the folding node by about 40 mV. The margins outside the swap gaps are now 28 to 80 mV at ff_hot. In the break-before-make gap of each chopper swap the PTAT cascodes still leave saturation for about 40 ns, which the figure leaves out.
+- **xschem writes no parameters on the .subckt line of a cell netlisted as the top.** Neither the schematic's template nor a symbol's template reaches it; only the @ tokens ahead of @symname in the symbol's format are copied there. Fix: cells/amplifier.sym carries the size defaults as such tokens (`@w_in=64u ...`), and `make netlist` rebuilds the amplifier when the symbol changes.
+- **A twice larger Miller capacitor moved the nulling zero into the I_BE loop's band.** With 120 kohm in series with 22 pF, the left-half-plane zero fell to about 66 kHz, the loop gain flattened near 0 dB, and the I_BE loop crossed at 474 kHz with 50.8° at tt and -40 °C. Fix: the nulling resistor's length is an instance parameter, 230 um (about 60 kohm) in the I_BE instance.
+- **Larger I_BE devices cost margin and start-up.** An input pair of 60u/15u and sinks of 20u/80u in the I_BE instance brought its margin down to 67 to 72° and left the I_BE loop unsettled after the stability bench's 100 us start-up at -40 °C. The I_BE instance ended with a 50u/12.5u pair and 22u/44u sinks at a lower current (top sources at half the input pair's current), for 71.7° or more.
 
 ## Mirrors and integrator
 
