@@ -20,6 +20,15 @@ set measured = ( $measured v(xdut.xconv.xfront.n1) v(xdut.xconv.xfront.n9) v(xdu
 set measured = ( $measured @n.xdut.xconv.xfront.x6.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.x1.nsg13_hv_pmos[vdss] )
 set measured = ( $measured @n.xdut.xconv.xfront.x13.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.x30.nsg13_hv_pmos[vdss] )
 set measured = ( $measured @n.xdut.xconv.xfront.x49.nsg13_hv_pmos[vdss] @n.xdut.xconv.xfront.x42.nsg13_hv_pmos[vdss] )
+* V_DS and V_DSsat of the folding sinks and NMOS cascodes of both amplifiers (review case S2)
+set measured = ( $measured @n.xdut.xconv.xptat.xmm1.nsg13_hv_nmos[vds] @n.xdut.xconv.xptat.xmm1.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xptat.xmm2.nsg13_hv_nmos[vds] @n.xdut.xconv.xptat.xmm2.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xptat.xmnc1.nsg13_hv_nmos[vds] @n.xdut.xconv.xptat.xmnc1.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xptat.xmnc2.nsg13_hv_nmos[vds] @n.xdut.xconv.xptat.xmnc2.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xvbe.xmm1.nsg13_hv_nmos[vds] @n.xdut.xconv.xvbe.xmm1.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xvbe.xmm2.nsg13_hv_nmos[vds] @n.xdut.xconv.xvbe.xmm2.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xvbe.xmnc1.nsg13_hv_nmos[vds] @n.xdut.xconv.xvbe.xmnc1.nsg13_hv_nmos[vdss] )
+set measured = ( $measured @n.xdut.xconv.xvbe.xmnc2.nsg13_hv_nmos[vds] @n.xdut.xconv.xvbe.xmnc2.nsg13_hv_nmos[vdss] )
 save $measured v(enough)
 stop when v(enough) > 0.5
 foreach celsius -40 27 125
