@@ -59,7 +59,7 @@ line: netlist
 # LONG RUNS
 sweep: netlist
 	@mkdir -p runs
-	-signoff sim $(CONFIG) linearity speed --corner tt ss_cold ff_hot
+	-signoff sim $(CONFIG) linearity speed --corner tt,ss_cold,ff_hot
 	$(PYTHON) tools/stamp.py $(SIM).linearity+speed/spec/values.csv runs/sweep.csv
 	@echo "written runs/sweep.csv"
 
@@ -72,7 +72,7 @@ mismatch: netlist
 # CROSSED CORNERS
 # Each block's shortest bench once at the crossings of process, supply, temperature and passives;
 # failures are kept in the table
-CROSSED := ss_3v0_hot ff_3v0_hot ff_3v6_cold ss_cold_bcs ff_hot_wcs
+CROSSED := ss_3v0_hot,ff_3v0_hot,ff_3v6_cold,ss_cold_bcs,ff_hot_wcs
 CROSSED_BENCHES := stability mirrors_dc follower edge_charge logic typical
 CROSSED_SIM := build/signoff/crossed.sim.$(subst $(eval) ,+,$(CROSSED_BENCHES))
 crossed: netlist
