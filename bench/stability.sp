@@ -45,14 +45,15 @@ vholdbg holdbg 0 0
 option gshunt=1e-12
 
 * START-UP
-* A truncation tolerance of 1 keeps the npn13G2 out of a stall near zero current at -40 C.
+* A truncation tolerance of 1 keeps the npn13G2 out of a stall near zero current at -40 C. The
+* I_BE loop slews for up to 120 us (ff devices with wcs passives), so the start-up runs 200 us.
 option trtol=1
-tran 100n 100u 0 100n
+tran 100n 200u 0 100n
 set startup = $curplot
 setplot const
 let last = length({$startup}.time) - 1
 let finished = {$startup}.time[last]
-if finished < 99.9e-6
+if finished < 199.9e-6
   echo "error: the start-up transient stopped at $&finished s"
 end
 let supply = {$startup}.v(vdd)[last]
@@ -129,7 +130,7 @@ while state >= 0
   let cross_pb = {$result}.cross_pb
   let margin_pg = 180 + {$result}.lag_pg
   let margin_pb = 180 + {$result}.lag_pb
-  if (cross_pg < 0) | (cross_pb < 0) | (finished < 99.9e-6)
+  if (cross_pg < 0) | (cross_pb < 0) | (finished < 199.9e-6)
     echo "error: a loop gain does not cross 0 dB in chopper state $&state"
     let ptat_worst = 2000
   else

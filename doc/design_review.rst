@@ -172,6 +172,21 @@ Cases
      - The PTAT instance gets a larger input pair near weak inversion (64u/4u), twice the tail,
        larger top sources (2u/16u) and sinks (17u/12u), for about 1 mV sigma.
      - ``breakdown`` bench, PTAT amplifier alone (its mean and sigma); the ``mismatch`` row.
+   * - R10
+     - major
+     - A fast-mode reading took 202 s of CPU at tt, and two thirds of each 360 us run repeated a
+       settled pair. The whole of CI took about 330 CPU-minutes, against 200.
+     - Every whole-circuit run stops at a count of rising edges of OUT, counted by a bench-side
+       edge counter in bench/pins.inc, and the post-script refuses a run whose last two pairs
+       differ by more than 0.01 C. One include holds the supply and pin lines of every deck. A
+       looser relative tolerance was tried and dropped (doc/failures.md).
+     - ``typical`` bench at tt with ``rusage all``; the README's CPU table from the CI run.
+   * - S5
+     - major
+     - A stop time taken from tt ends before the first settled pair at the cold end.
+     - The count starts at the first rising edge of OUT, which comes only once the loops have
+       settled (R9), so each run ends on its own settle event: five rising edges, two pairs.
+     - The settle check of every post-script (tools/pair.py, SETTLED_C) and its unit tests.
 
 Results
 -------

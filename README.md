@@ -40,9 +40,13 @@ command. `signoff` is the project's sign-off tool: `make test` runs `signoff run
 signoff/rieka_duty.toml` on the whole configuration, and only its last line SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 
-Other targets: `make line` fits the reading line at typical in fast mode into circuit/reading.inc,
-`make sweep` and `make mismatch` write long runs to runs/ as CSV, `make r5` repeats review case R5, and `make netlist` writes the
-cell netlists to build/netlist/. `make layout` draws the front end with Magic into
+Other targets: `make line` fits the reading line at typical in fast mode into circuit/reading.inc.
+`make sweep`, `make mismatch` and `make crossed` write long runs to runs/ as CSV, each row with the
+commit it ran on (`+changes` where the work tree differed from it). `make crossed` runs each
+block's shortest bench at the crossed corners of bench/crossed.toml (ss at 3.0 V and 125 °C, ff at
+3.0 V and 125 °C, ff at 3.6 V and -40 °C, and ss and ff with the opposite passives), failures
+included. `make r5` repeats review case R5, and `make netlist` writes the cell netlists to
+build/netlist/. `make layout` draws the front end with Magic into
 build/layout/frontend.gds, and `make picture` draws doc/frontend.png from it with KLayout.
 `make model` and `make datasheet` are not built yet.
 

@@ -51,3 +51,4 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **Magic's generator left one instance of each device at the origin.** magic::gencell_create places the cell it makes, so the first unit, cascode and rppd stood on top of each other at (0, 0) and failed DRC. Fix: each of these is deleted as soon as its definition is made.
 - **Latch-up rule LU.a on every unit source.** With the n-tap ring alone around the row, the middle of each 20 um wide unit lay more than 20 um from a well tie. Fix: an n-tap strip between neighbouring units, tied to the VDD rail.
 - **Contacts at the edge of the tap rings (Cnt.c, Cnt.g2).** A ring painted as contact alone gets cuts flush with its diffusion. Fix: a 1 um diffusion ring with a 0.6 um contact ring inside it.
+- **The stability bench's start-up was too short at a crossed corner.** With ff devices and wcs passives at 3.6 V, the I_BE loop was still slewing after the bench's 100 us start-up transient (PB drift 11 to 15 mV over its last microsecond), so both runs stopped before the .ac analysis (make crossed, corner ff_hot_wcs). Fix: the start-up transient runs 200 us; the margins there are then 75.5 and 77.4 degrees (PTAT) and 80.5 and 83.1 degrees (I_BE) at -40 and 125 °C, and tt is unchanged.
