@@ -7,10 +7,11 @@ from pathlib import Path
 
 
 def commit():
-    """The checked-out commit, with "+changes" when the work tree differs from it."""
+    """The checked-out commit, with "+changes" when the work tree differs from it outside runs/,
+    which the run itself writes."""
     head = subprocess.run(["git", "rev-parse", "--short=12", "HEAD"], capture_output=True, text=True, check=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True,
-                           check=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".", ":!runs"],
+                           capture_output=True, text=True, check=True)
     return head.stdout.strip() + ("+changes" if dirty.stdout.strip() else "")
 
 
