@@ -308,21 +308,10 @@ def after_change(folder, vdd, stem="speedchange"):
         raise Unreadable(f"SPEED fell {len(changed)} times, not once")
     if np.interp(changed[0], time, out) > vdd / 2:
         raise Unreadable("OUT was high when SPEED fell; the case is a change in the low phase")
-    rises = crossings(time, out, vdd / 2, True)
-    rises = rises[rises > changed[0]]
-    falls = crossings(time, out, vdd / 2, False)
-    if len(rises) < 6:
-        raise Unreadable(f"OUT rose {len(rises)} times after the change, and the settled pair needs 6")
-
-    def duty(first):
-        start, end = rises[first], rises[first + 2]
-        high = falls[(falls > start) & (falls < end)]
-        if len(high) != 2:
-            raise Unreadable(f"the pair from rising edge {first} after the change holds {len(high)} falling edges")
-        return (high[0] - start + high[1] - rises[first + 1]) / (end - start)
-
-    settled = duty(3)
-    return [("first_pair", duty(0) - settled), ("second_pair", duty(1) - settled)]
+    after = [one[0] for one in pairs(time, out, vdd / 2) if one[2] > changed[0]]
+    if len(after) < 4:
+        raise Unreadable(f"OUT holds {len(after)} pairs after the change, and the settled pair is the fourth")
+    return [("first_pair", after[0] - after[3]), ("second_pair", after[1] - after[3])]
 
 
 def figures(bench, folder, vdd):
