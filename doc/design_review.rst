@@ -191,13 +191,15 @@ Cases
 Results
 -------
 
-All figures are from schematic simulations with the estimated wire loads of circuit/wires.spice.
-"CI run" is ``bash .ci/run`` (``make test``, which runs ``signoff run signoff/rieka_duty.toml``)
-on a clean clone of main at the commit "Set trtol again after each reset in the benches, ...";
-"line run" is ``make line``; block runs were made with ``signoff sim`` on the bench named.
-The rows of the second review (R8, R12, S1, S2, S6) and the R5 row come from ``signoff sim``
-runs at the commit "Transfer bench: V_DS margins of the amplifiers' folding sinks ...", after
-the amplifier was resized. The R1 figures are from before that change.
+Rows R1 to R7 and C1, C2 give the figures of the first circuit: schematic simulations with the
+estimated wire loads of circuit/wires.spice, from the CI run at the commit "Set trtol again after
+each reset in the benches, ...". The rows of the second review (R8, R12, S1, S2, S6) and the R5
+row come from ``signoff sim`` runs at the commit "Transfer bench: V_DS margins of the amplifiers'
+folding sinks ...", after the amplifier was resized. "CI run 2" is ``bash .ci/run`` on a clean
+clone of main at commit cba51f1 ("frontend.toml: the ready cell's netlist among the schematic
+blocks"), with the front end drawn and extracted and the other blocks as schematics; the README
+gives its whole table. "Line run" is ``make line``; block runs were made with ``signoff sim`` on
+the bench named.
 
 .. list-table::
    :header-rows: 1
@@ -323,6 +325,26 @@ the amplifier was resized. The R1 figures are from before that change.
        schematic copy with selft=1 and 28 dummies gave 0.4359 at tt and 0.2639 at ss_cold, -40 C.
      - ``signoff sim signoff/frontend.toml typical --corner tt`` (and ss_cold, ff_hot, and
        ss_cold with ``--at temp=-40``)
+   * - R8, S6
+     - Met in CI run 2: 30 samples at tt give a mean of -0.062 C and a sigma of 0.375 C, so the
+       3-sigma range is -1.19 to +1.06 C (first circuit: mean -1.03 C, sigma 1.71 C).
+     - CI run 2, mismatch bench
+   * - R9, S3
+     - In CI run 2 the first output edge is a rising edge 0.062 to 0.108 ms (fast) and 0.274 to
+       0.382 ms (slow) after the supply reaches 3.0 V, and the pair from it lies -0.00005 to
+       0.00012 C (fast) and -0.00004 to 0.00069 C (slow) from a settled pair, at every corner at
+       -40 and 125 C.
+     - CI run 2, startup bench (startup_pair_fast, startup_pair_slow)
+   * - R10, S5
+     - Every whole-circuit run ends at the fifth rising edge of OUT, and no post-script in CI run 2
+       found its last two pairs apart by more than 0.01 C. A fast-mode reading still costs about
+       180 s of CPU at tt, and the rows took 395 CPU-minutes against 200: not met, in
+       signoff/pending.
+     - CI run 2, run logs with ``rusage all``
+   * - R12
+     - PTAT loop 66.2 to 79.0 degrees and I_BE loop 72.0 to 84.4 degrees in CI run 2 (first
+       circuit: 50.8 and 91.5 degrees at worst).
+     - CI run 2, stability bench
 
 The model's R6 test, which must fail when dV_BE/T is taken as constant, belongs to the model and
 has not been run, and neither has the 200-sample run of R7.

@@ -35,10 +35,12 @@ make typical      # the whole circuit at tt, 27 °C, fast mode: duty, reading an
 make test         # netlists, unit tests, the whole sign-off, then the pending list
 ```
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45 and the `signoff`
-command. `signoff` is the project's sign-off tool: `make test` runs `signoff run
-signoff/rieka_duty.toml` on the whole configuration, and only its last line SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45, Magic, netgen,
+KLayout with its Python module, and the `signoff` command. `signoff` is the project's sign-off
+tool: `make test` runs `signoff run` on each whole configuration, signoff/frontend.toml (the
+drawn front end: DRC, LVS, extraction and function_drawn) and signoff/rieka_duty.toml (every row
+of the specification on the whole circuit), and only a last line SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 
 Other targets: `make line` fits the reading line at typical in fast mode into circuit/reading.inc.
 `make sweep`, `make mismatch` and `make crossed` write long runs to runs/ as CSV, each row with the
@@ -74,61 +76,81 @@ therefore a rising edge, and a pair can start at it.
 
 ## Results
 
-The figures in the table come from schematic simulations with estimated wire loads, made before
-the front end was drawn, except function_drawn, which simulates the extracted front end with
-the other blocks as schematics. Since the front end was drawn, every whole-circuit row of
-signoff/rieka_duty.toml simulates its extracted netlist, and the next CI run replaces these
-figures.
-"CI run" is `bash .ci/run` (`make test`, which runs `signoff run signoff/rieka_duty.toml` at the
-corners tt, ss_cold and ff_hot) on a clean clone of main at the commit "Set trtol again after each
-reset in the benches, ..."; it ended SIGNOFF OPEN. "Line run" is `make line`. "Front-end run" is
-`signoff sim signoff/frontend.toml typical --corner C` at each corner, on the commit "Drawn
-front end: Magic script, EXTBlock step, ...". The pending list in
-signoff/pending holds every row that is not met. "Start-up runs" are `signoff sim
-signoff/rieka_duty.toml startup` at tt, ss_cold and ff_hot on the commit "Hold OUT low at
-power-up, ...", with OUT held until the loops have settled.
+Every whole-circuit row simulates the front end as drawn and extracted (capacitance only), with
+the other blocks as schematics and the estimated wire loads of circuit/wires.spice; signoff's
+status words read "met on the schematic" because those blocks are not drawn. "CI run" is
+`bash .ci/run` on a clean clone of main at the commit "frontend.toml: the ready cell's netlist
+among the schematic blocks" (cba51f1), which ran `signoff run signoff/frontend.toml` (SIGNOFF
+PASS) and `signoff run signoff/rieka_duty.toml` at tt, ss_cold and ff_hot. That run ended SIGNOFF
+FAIL only because the mismatch row, now met, still stood in signoff/pending. The row was taken out
+and `.ci/run` was started again on the next commit. "Line run" is `make line`. The pending list
+in signoff/pending holds every row that is not met.
 
 | figure | specification | result | run |
 |---|---|---|---|
-| duty at 27 °C, tt | 0.38 to 0.50 | 0.436 | CI run, transfer |
-| span, 125 °C less -40 °C | 0.36 to 0.48 | 0.413 (ss_cold), 0.417 (tt), 0.420 (ff_hot) | CI run, transfer |
-| deviation from the best-fit line, fast mode | at most 2.0 °C | 0.054 °C (tt), 0.114 °C (ss_cold), 0.041 °C (ff_hot) | CI run, linearity |
+| duty at 27 °C, tt | 0.38 to 0.50 | 0.4359 | CI run, transfer |
+| duty at 27 °C, extracted front end (function_drawn) | 0.38 to 0.50 | met at tt, ss_cold and ff_hot | CI run, frontend.toml |
+| span, 125 °C less -40 °C | 0.36 to 0.48 | 0.4133 (ss_cold), 0.4174 (tt), 0.4200 (ff_hot) | CI run, transfer |
+| deviation from the best-fit line, fast mode | at most 2.0 °C (stretch 1.0 °C) | 0.052 °C (tt), 0.113 °C (ss_cold), 0.044 °C (ff_hot) | CI run, linearity |
 | frequency, fast mode | 16 to 48 kHz | 21.7 to 34.1 kHz | CI run, speed |
 | frequency, slow mode | 2 to 6 kHz | 2.80 to 4.38 kHz | CI run, speed |
-| slow less fast reading | within 0.3 °C | 0.045 to 0.145 °C | CI run, speed |
-| pair-averaged mismatch error, 3 sigma | within 1.5 °C | mean -1.03 °C, sigma 1.71 °C over 30 samples, mean - 3 sigma -6.16 °C (not met) | CI run, mismatch |
-| reading change, 3.0 to 3.6 V | within 0.3 °C | 0.012 to 0.020 °C | CI run, supply |
-| supply current at tt | at most 80 uA | 41.8 uA | CI run, transfer |
-| first edge after 3.0 V (a rising edge), fast / slow | at most 1 ms | 0.061 to 0.117 ms / 0.250 to 0.434 ms | start-up runs |
-| first pair after 3.0 V less a settled pair, fast / slow | within 0.05 °C | -0.00023 to 0.00005 °C / -0.00002 to 0.0014 °C | start-up runs |
-| PTAT loop phase margin | at least 45° | 50.8 to 62.8° | CI run, stability |
-| I_BE loop phase margin | at least 45° | 91.5 to 103.6° | CI run, stability |
+| slow less fast reading | within 0.3 °C | 0.063 to 0.165 °C | CI run, speed |
+| pair-averaged mismatch error, mean and 3 sigma | within 1.5 °C | mean -0.062 °C, sigma 0.375 °C over 30 samples, -1.19 to +1.06 °C | CI run, mismatch |
+| reading change, 3.0 to 3.6 V | within 0.3 °C | 0.007 to 0.017 °C | CI run, supply |
+| supply current at tt | at most 80 uA | 46.0 uA | CI run, transfer |
+| first edge after 3.0 V (a rising edge), fast / slow | at most 1 ms | 0.062 to 0.108 ms / 0.274 to 0.382 ms | CI run, startup |
+| PTAT loop phase margin | at least 45° | 66.2 to 79.0° | CI run, stability |
+| I_BE loop phase margin | at least 45° | 72.0 to 84.4° | CI run, stability |
 | logic errors | 0 | 0 at every corner | CI run, logic |
 | model against transistors | at most 0.2 °C | the model is not built yet | |
-| duty at 27 °C, extracted front end (function_drawn) | 0.38 to 0.50 | 0.4359 (tt), 0.4322 (ss_cold), 0.4382 (ff_hot) | front-end run |
 
-The project's own rows, from the design review, hold I1 and I2 flat to 0.1 % over INT = 0.9 to
-2.1 V (0.0021 to 0.0113 %), the charge into INT at 2 fC per edge (1.53 to 1.71 fC), the dump
-follower's margin at 45° (64.4 to 65.4°) and its offset at 10 mV (0.19 to 0.20 mV), and the pair
-after a change of SPEED at 0.3 °C: the pair from the second rising edge after SPEED falls in a
-low phase reads 0.000005 °C from a settled slow-mode pair, while the pair from the first rising
-edge reads 49.9 °C high (speedchange, tt); hence the rule at the SPEED pin. All are met in the CI
-run. doc/design_review.rst gives each case of the review and its run.
+The project's own rows hold the first pair after power-up within 0.05 °C of a settled pair
+(-0.00005 to 0.00012 °C fast, -0.00004 to 0.00069 °C slow), I1 and I2 flat to 0.1 % over INT =
+0.9 to 2.1 V (0.0021 to 0.0113 %), the charge into INT at 2 fC per edge (1.53 to 1.71 fC), the
+dump follower's margin at 45° (64.4 to 65.4°) and its offset at 10 mV (0.19 to 0.20 mV), and the
+pair from the second rising edge after SPEED falls in a low phase within 0.3 °C of a settled
+slow-mode pair (0.00003 °C at tt; the pair from the first edge reads about 50 °C high, hence the
+rule at the SPEED pin). All are met in the CI run. doc/design_review.rst gives each case of the
+review and its run.
+
+The transfer bench also prints the review's headroom figures. At ss_cold and -40 °C the EIGHT and
+ONE lines sit at 0.74 V, and the front end's stack keeps at least 137 mV above V_DSsat. The
+amplifiers' folding sinks keep 75 mV or more and their NMOS cascodes 28 mV or more (ff_hot,
+outside the 40 ns break of each chopper swap). PB is back within 0.1 mV 1.2 to 1.8 us after a
+swap. The breakdown bench (DC, tt, 30 seeds, not in CI) puts the largest shares of the mismatch
+sigma in the sg13_hv PMOS (0.32 °C, nearly all in the front end's unit sources) and the sg13_hv
+NMOS (0.22 °C); each amplifier instance alone gives 0.08 °C (PTAT) and 0.14 °C (I_BE).
 
 The reading line in circuit/reading.inc has a slope of 0.002529 per °C and puts 27 °C at a duty
-of 0.43596 (line run, tt, 3.3 V).
+of 0.43596 (line run, tt, 3.3 V). It was fitted on the first circuit and has not been fitted
+again since the amplifiers were resized and the front end drawn. The duty at 27 °C of the CI run,
+0.43586, reads 26.96 °C on it, so the mismatch mean above holds about -0.04 °C of that
+difference.
+
+### Crossed corners
+
+`make crossed` ran the stability, mirrors_dc, follower, edge_charge, logic and typical benches at
+ss 3.0 V 125 °C, ff 3.0 V 125 °C, ff 3.6 V -40 °C, ss with bcs passives at 3.0 V -40 °C, and ff
+with wcs passives at 3.6 V 125 °C (runs/crossed.csv and runs/crossed.log; the run was started at
+commit 00ea7c8 and its rows carry 156360570c68, where they were stamped, which holds the same
+cells, benches and corners). The first run of the target found one failure: with ff devices and
+wcs passives the I_BE loop was still slewing at the end of the stability bench's 100 us start-up,
+so both stability runs stopped there. The start-up now runs 200 us, and every row is met at
+every crossed corner: PTAT margin 66.2 to 79.0°, I_BE margin 72.0 to 84.4°, no logic error, I1
+and I2 flat to 0.012 %, 1.72 fC per edge at most, follower margin 65.3° or more, and the typical
+reading at each crossing within 2.6 °C of the corner's temperature.
 
 ### Planted faults
 
-Each fault is a patch in tests/faults/ that the sign-off applies to a copy. A Miller capacitor of
-the PTAT amplifier entered at half its width drops stability_ptat to 20 to 35° at every corner,
-and swapped clock phases in the toggle flip-flop give 8 logic errors at every corner (runs on
-patched copies with `signoff sim`); the CI run catches both. Two earlier faults, the Miller
-capacitor left out and CHOP taken from the undelayed tap, crash their runs instead of failing a
-figure; they stay in as listed misses in signoff/pending (2 of 4 faults caught in the CI run).
-Since the logic bench holds OUT for its first periods, the swapped clock phases give 9 errors and
-CHOP on the undelayed tap runs through and gives 4 gap errors, at tt, ss_cold and ff_hot (logic
-runs on patched copies, not yet a CI run).
+Each fault is a patch in tests/faults/ that the sign-off applies to a copy. In the CI run:
+
+| patch | slip | caught by |
+|---|---|---|
+| ptat_miller_cap_width | the PTAT Miller capacitor entered at half its width | stability_ptat, 27.5° at worst, 5 of 6 points below 45° |
+| toggle_falling_edge | swapped clock phases in the toggle flip-flop | logic, 9 errors at every corner |
+| chop_tap | CHOP taken from the undelayed tap | logic, 4 gap errors at every corner |
+| npn_on_side_b | one side-A npn lifted to the TB line in the layout script | LVS of signoff/frontend.toml |
+| no_ptat_miller_cap | the PTAT Miller capacitor left out | not caught: the loop oscillates and every stability run ends in an error, which does not count as a catch; a listed miss in signoff/pending |
 
 ### Drawn front end
 
@@ -165,29 +187,31 @@ stepping. The tt duty is 0.4359, against 0.4360 on the schematic.
 
 ![drawn front end](doc/frontend.png)
 
-### CPU time at tt
+### CPU time
 
-Wall time of each bench at tt in the CI run, with eight ngspice runs sharing eight cores, read
-from the times at which each run started and last wrote its log.
+Every whole-circuit run ends at the fifth rising edge of OUT, that is after two pairs from the
+first rising edge, which comes once the loops have settled, and its post-script refuses a run
+whose two pairs differ by more than 0.01 °C. Each ngspice run is single-threaded, so its wall
+time in the CI run, read from `rusage all` in its log (or from its log's times where the deck has
+none), is its CPU time.
 
-| bench | what it simulates | time |
-|---|---|---|
-| transfer | three fast-mode readings, 360 us each | 12.9 min |
-| linearity | seven fast-mode readings in one deck | 31.7 min |
-| speed | a fast-mode reading, then 1.3 ms of slow mode | 9.1 min (27 °C) |
-| mismatch | one fast-mode reading per sample | 4.9 to 5.0 min per sample |
-| supply | two fast-mode readings, 420 us each | 10.9 min (125 °C) |
-| startup | a 100 us supply ramp, then 0.5 ms fast and 2.3 ms slow | 9 to 12 min (start-up runs, two at a time) |
-| speedchange | 200 us fast, then again with SPEED falling, 2 ms in all | 9.9 min |
-| stability | a start-up transient and eight .ac runs | 0.5 min (125 °C) |
-| logic | comparator, toggle and phases, eight periods | 0.6 min |
-| edge_charge, follower, mirrors_dc | block runs of the review | 1.4, 0.4 and 0.1 min |
+| bench | runs in CI | CPU per run | CPU in all |
+|---|---|---|---|
+| transfer | 3, three fast-mode readings each | 537 to 565 s | 27 min |
+| linearity | 3, seven fast-mode readings each | 1326 to 1371 s | 67 min |
+| speed | 9, a fast-mode and a slow-mode reading each | 363 to 487 s | 65 min |
+| mismatch | 30, one fast-mode reading each | 193 to 282 s | 118 min |
+| supply | 6, two fast-mode readings each | 436 to 479 s | 46 min |
+| startup | 6, a fast and a slow start-up with two pairs each | 470 to 543 s | 51 min |
+| speedchange | 1 | 732 s | 12 min |
+| stability, logic, edge_charge, follower, mirrors_dc | 18 | 2 to 56 s | 9 min |
 
-A fast-mode reading takes about 4 minutes, over the 60 s of CPU aimed at; signoff/pending says
-why. The kit's transistor and npn models need steps of 0.1 us or less and trtol=1 to get through
-start-up and the comparator decisions (doc/failures.md). The whole sign-off took 4240 s for the
-rows and 407 s for the planted faults in the CI run.
-
+A fast-mode reading costs about 180 s of CPU at tt in the CI run (transfer, three readings in 537
+to 565 s) and 193 to 282 s with mismatch, against the 60 s aimed at, and the rows of
+signoff/rieka_duty.toml took 395 CPU-minutes, against 200 for the whole of `.ci/run`. On eight
+cores the run of the rows took 58 minutes and the whole CI run about 80 minutes. OUT is held
+until the I_BE loop has slewed and settled, about 150 us into each run, and every edge of OUT
+costs about 900 timepoints shorter than 1 ns; signoff/pending says what is left to try.
 
 ## Layout of the project
 
@@ -195,9 +219,10 @@ rows and 407 s for the planted faults in the CI run.
 |---|---|
 | cells/ | the leaf cells as xschem schematics |
 | circuit/ | the hand-written top level, the estimated wire loads and the reading line |
-| bench/ | ngspice testbenches, one per row of the specification and per review case |
+| bench/ | ngspice testbenches, one per row of the specification and per review case, the include of the supply, pins and OUT edge count, and the crossed corners |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tools/ | the pair measurement used by the benches, and the line fit |
+| tools/ | the pair measurement used by the benches, the line fit, the mismatch breakdown and the stamp of runs/ |
+| runs/ | long runs written by make targets, with the commit they ran on |
 | tests/ | unit tests, planted faults (tests/faults/) and test inputs (tests/cases/) |
 | layout/ | the Magic script of the front end, its EXTBlock step and its picture |
 | doc/ | the design review, the design failures met so far and the picture of the front end |
