@@ -208,8 +208,9 @@ none), is its CPU time.
 
 A fast-mode reading costs about 180 s of CPU at tt in the CI run (transfer, three readings in 537
 to 565 s) and 193 to 282 s with mismatch, against the 60 s aimed at, and the rows of
-signoff/rieka_duty.toml took 395 CPU-minutes, against 200 for the whole of `.ci/run`. On eight
-cores the run of the rows took 58 minutes and the whole CI run about 80 minutes. OUT is held
+signoff/rieka_duty.toml took 395 CPU-minutes. The whole of `.ci/run` took 430 CPU-minutes
+(its user time), against 200, and 71.5 minutes on eight cores, of which 58 went to the rows of
+signoff/rieka_duty.toml and 9 to its planted faults. OUT is held
 until the I_BE loop has slewed and settled, about 150 us into each run, and every edge of OUT
 costs about 900 timepoints shorter than 1 ns; signoff/pending says what is left to try.
 
