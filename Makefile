@@ -47,23 +47,23 @@ doc/frontend.png: build/layout/frontend.gds layout/picture.py
 	$(KPYTHON) layout/picture.py $< $@
 
 # MAIN JOB
-typical: netlist
+typical: netlist layout
 	signoff sim $(CONFIG) typical --corner tt
-	@echo "run: $(SIM).typical/spec/typical/tt (schematic, tt, 3.3 V, 27 C, fast mode)"
+	@echo "run: $(SIM).typical/spec/typical/tt (extracted front end, other blocks as schematics, tt, 3.3 V, 27 C, fast mode)"
 
 # READING LINE
-line: netlist
+line: netlist layout
 	signoff sim $(CONFIG) line --corner tt --at temp=-40,-12.5,15,27,42.5,70,97.5,125
 	$(PYTHON) tools/fit_line.py $(SIM).line/spec/line 3.3 circuit/reading.inc
 
 # LONG RUNS
-sweep: netlist
+sweep: netlist layout
 	@mkdir -p runs
 	-signoff sim $(CONFIG) linearity speed --corner tt,ss_cold,ff_hot
 	$(PYTHON) tools/stamp.py $(SIM).linearity+speed/spec/values.csv runs/sweep.csv
 	@echo "written runs/sweep.csv"
 
-mismatch: netlist
+mismatch: netlist layout
 	@mkdir -p runs
 	-signoff sim $(CONFIG) mismatch --corner tt --samples 200
 	$(PYTHON) tools/stamp.py $(SIM).mismatch/spec/values.csv runs/mismatch.csv
@@ -75,7 +75,7 @@ mismatch: netlist
 CROSSED := ss_3v0_hot,ff_3v0_hot,ff_3v6_cold,ss_cold_bcs,ff_hot_wcs
 CROSSED_BENCHES := stability mirrors_dc follower edge_charge logic typical
 CROSSED_SIM := build/signoff/crossed.sim.$(subst $(eval) ,+,$(CROSSED_BENCHES))
-crossed: netlist
+crossed: netlist layout
 	@mkdir -p runs
 	-signoff sim bench/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED) | tee runs/crossed.log
 	$(PYTHON) tools/stamp.py $(CROSSED_SIM)/spec/values.csv runs/crossed.csv
@@ -83,11 +83,11 @@ crossed: netlist
 
 # REVIEW RUN R5
 # The PTAT converter on its own, then on a copy with 1 mV planted in the amplifier's output mirror
-r5: netlist
+r5: netlist layout
 	signoff sim $(CONFIG) ptat_pair --corner tt
 	rm -rf build/r5 && mkdir -p build/r5
-	cp -r Makefile cells circuit bench signoff tools tests build/r5/
-	cd build/r5 && patch -p1 -s < tests/cases/r5_mirror_offset.patch && $(MAKE) -s netlist \
+	cp -r Makefile cells circuit bench signoff tools tests layout build/r5/
+	cd build/r5 && patch -p1 -s < tests/cases/r5_mirror_offset.patch && $(MAKE) -s netlist layout \
 	  && signoff sim $(CONFIG) ptat_pair --corner tt
 
 # NOT BUILT YET
