@@ -10,9 +10,9 @@ unit devices each are biased 8:1 from a unit array of cascoded PMOS sources. An 
 the array gate until the drop on R_PTAT equals dV_BE, and a second amplifier forces V_BE across
 R_BE. Cascoded mirrors form I1 = I_BE - I_PTAT and I2 = 3 I_PTAT - 0.25 I_BE at 1/8 scale, which
 charge and discharge the integrator node INT in turn. A comparator with switched thresholds flips
-the phase, so I1 t_high = I2 t_low and the duty cycle is M = I2/(I1 + I2). At every rising edge of
-OUT a toggle flip-flop swaps the 8:1 ratio between the two sides and chops the PTAT amplifier in
-its output mirror (Pertijs and Huijsing, *Precision Temperature Sensors in CMOS Technology*,
+the phase, so I1 t_high = I2 t_low and the duty cycle is M = I2/(I1 + I2). At every start of a
+high phase (a rising edge of OUT) a toggle flip-flop swaps the 8:1 ratio between the two sides
+and chops the PTAT amplifier in its output mirror (Pertijs and Huijsing, *Precision Temperature Sensors in CMOS Technology*,
 section 7.3.5), so amplifier offset, mirror mismatch and npn ratio error cancel over each pair of
 periods.
 
