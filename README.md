@@ -82,8 +82,10 @@ status words read "met on the schematic" because those blocks are not drawn. "CI
 `bash .ci/run` on a clean clone of main at the commit "frontend.toml: the ready cell's netlist
 among the schematic blocks" (cba51f1), which ran `signoff run signoff/frontend.toml` (SIGNOFF
 PASS) and `signoff run signoff/rieka_duty.toml` at tt, ss_cold and ff_hot. That run ended SIGNOFF
-FAIL only because the mismatch row, now met, still stood in signoff/pending. The row was taken out
-and `.ci/run` was started again on the next commit. "Line run" is `make line`. The pending list
+FAIL only because the mismatch row, now met, still stood in signoff/pending. The row was taken out,
+and `.ci/run` on a clean clone of the next commit (2e02c49) ended SIGNOFF PASS for the front end
+and SIGNOFF OPEN for the whole circuit, with model_agreement and the no_ptat_miller_cap fault
+open, in 74.7 minutes and 469 CPU-minutes. "Line run" is `make line`. The pending list
 in signoff/pending holds every row that is not met.
 
 | figure | specification | result | run |
