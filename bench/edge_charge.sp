@@ -47,6 +47,8 @@ xunit pg pg vdd vdd sg13_hv_pmos w=20u l=30u m=1
 iunit pg 0 1u
 
 .control
+* one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
+set num_threads=1
 set wr_singlescale
 let worst = 0
 let rise_low = 0

@@ -79,6 +79,8 @@ xcc1 copy pc cs1 vdd sg13_hv_pmos w=10u l=1u m=1
 xcc2 copy pc cs2 vdd sg13_hv_pmos w=10u l=1u m=1
 
 .control
+* one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
+set num_threads=1
 let margin = 360
 let offset = 0
 foreach level 1.25 2.05

@@ -7,6 +7,8 @@ rieka-duty linearity, fast mode at seven temperatures
 .include bench/pins.inc
 
 .control
+* one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vsup) v(enough)

@@ -34,6 +34,8 @@ xcchop chop 0 cparasitic c=150f
 xcchopb chopb 0 cparasitic c=150f
 
 .control
+* one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
+set num_threads=1
 save in cmp out q qb phase phaseb steer steerb chop chopb ready xcmp.high xcmp.low i(vcmp) i(vlog) v(vddl)
 
 * The default chgtol lets one time step jump across a logic edge whose charge is only a few fC.

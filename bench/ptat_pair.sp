@@ -29,6 +29,8 @@ vchopb chopbsrc 0 pwl(0 0 {tswap+20n} 0 {tswap+25n} {vdd})
 rchopb chopbsrc chopb 10k
 
 .control
+* one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
+set num_threads=1
 * Tight tolerances: the figures are differences of a few microvolts between two settled states.
 option trtol=1 reltol=1e-6 vntol=1e-9 abstol=1e-15
 tran 100n 100u 0 100n

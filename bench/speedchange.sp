@@ -8,6 +8,8 @@ rieka-duty change from fast to slow mode in a low phase
 .param speedafter=0
 
 .control
+* one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) v(speed) v(half) v(rise6) v(rise11)

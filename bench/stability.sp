@@ -42,6 +42,8 @@ lholdbg pb holdbg 1e6
 vholdbg holdbg 0 0
 
 .control
+* one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
+set num_threads=1
 option gshunt=1e-12
 
 * START-UP

@@ -9,6 +9,8 @@ rieka-duty start-up from a 100 us supply ramp, both speeds
 .param ramp=100u
 
 .control
+* one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * OUT and the supply for the first pair; the two self-biased loops at the end of each run: the

@@ -8,6 +8,8 @@ rieka-duty supply change, fast mode at 3.0 and 3.6 V
 .param supply=3.0
 
 .control
+* one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(out) i(vsup) v(enough)

@@ -7,6 +7,8 @@ rieka-duty transfer, fast mode at -40, 27 and 125 C
 .include bench/pins.inc
 
 .control
+* one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * OUT and the supply current for the pair; PB and CHOP for PB's settling after each swap

@@ -164,6 +164,7 @@ vdd vdd 0 pwl(0 0 20u {{vdd}})
 {neighbours(state)}
 .option trtol=1
 .control
+set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save all
@@ -199,6 +200,7 @@ vdd vdd 0 {{vdd}}
 {neighbours(state)}
 {nodeset}
 .control
+set num_threads=1
 op
 let integrator = i(eint)
 let ibe_error = v(xconv.rbe) - v(xconv.vbe)
