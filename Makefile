@@ -67,7 +67,8 @@ mismatch: netlist layout
 	@mkdir -p runs
 	-signoff sim $(CONFIG) mismatch --corner tt --samples 200
 	$(PYTHON) tools/stamp.py $(SIM).mismatch/spec/values.csv runs/mismatch.csv
-	@echo "written runs/mismatch.csv"
+	$(PYTHON) tools/samples.py $(SIM).mismatch/spec/mismatch runs/mismatch_samples.csv
+	@echo "written runs/mismatch.csv and runs/mismatch_samples.csv"
 
 # CROSSED CORNERS
 # Each block's shortest bench once at the crossings of process, supply, temperature and passives;

@@ -327,8 +327,20 @@ the bench named.
        ss_cold with ``--at temp=-40``)
    * - R8, S6
      - Met in CI run 2: 30 samples at tt give a mean of -0.062 C and a sigma of 0.375 C, so the
-       3-sigma range is -1.19 to +1.06 C (first circuit: mean -1.03 C, sigma 1.71 C).
+       3-sigma range is -1.19 to +1.06 C (first circuit: mean -1.03 C, sigma 1.71 C). The
+       200-sample run (R7, below) meets the row too, but only just.
      - CI run 2, mismatch bench
+   * - R7
+     - Met, with 0.026 C to spare. ``make mismatch`` at commit 78d82c3 (200 samples at tt, fast
+       mode, extracted front end, reading line refitted on it) gives a mean of -0.081 C, a median
+       of -0.087 C and a sigma of 0.465 C, so mean - 3 sigma is -1.474 C and mean + 3 sigma
+       +1.313 C; single samples range from -1.30 to +1.07 C. The 30 fixed seeds of the row are
+       the first 30 of these and happen to be narrow (sigma 0.375 C against 0.465 C), so another
+       set of 30 seeds could well miss the row. The DC breakdown's total, 0.40 C, is lower than
+       the transient's 0.465 C. The largest share is the front end's PMOS unit sources
+       (0.32 C in the breakdown), so larger units, which change the drawn front end, are the next
+       step for margin.
+     - ``make mismatch`` (runs/mismatch.csv, runs/mismatch_samples.csv)
    * - R9, S3
      - In CI run 2 the first output edge is a rising edge 0.062 to 0.108 ms (fast) and 0.274 to
        0.382 ms (slow) after the supply reaches 3.0 V, and the pair from it lies -0.00005 to
@@ -337,15 +349,17 @@ the bench named.
      - CI run 2, startup bench (startup_pair_fast, startup_pair_slow)
    * - R10, S5
      - Every whole-circuit run ends at the fifth rising edge of OUT, and no post-script in CI run 2
-       found its last two pairs apart by more than 0.01 C. A fast-mode reading still costs about
-       180 s of CPU at tt, and the rows took 395 CPU-minutes against 200: not met, in
-       signoff/pending.
-     - CI run 2, run logs with ``rusage all``
+       found its last two pairs apart by more than 0.01 C. Until commit 78d82c3 every ngspice run
+       took two threads, so CPU read from wall time was low by about a third; with one thread a
+       fast-mode reading costs about 200 s of CPU at tt (159 to 258 s over the 200 samples of
+       ``make mismatch``, eight runs sharing the cores), against 60 s: not met, in
+       signoff/pending, with the levers tried (doc/failures.md).
+     - CI run 2, run logs with ``rusage all``; ``make mismatch`` at 78d82c3
    * - R12
      - PTAT loop 66.2 to 79.0 degrees and I_BE loop 72.0 to 84.4 degrees in CI run 2 (first
        circuit: 50.8 and 91.5 degrees at worst).
      - CI run 2, stability bench
 
 The model's R6 test, which must fail when dV_BE/T is taken as constant, belongs to the model and
-has not been run, and neither has the 200-sample run of R7.
+has not been run.
 

@@ -47,7 +47,11 @@ Other targets: `make line` fits the reading line at typical in fast mode into ci
 commit it ran on (`+changes` where the work tree differed from it). `make crossed` runs each
 block's shortest bench at the crossed corners of bench/crossed.toml (ss at 3.0 V and 125 °C, ff at
 3.0 V and 125 °C, ff at 3.6 V and -40 °C, and ss and ff with the opposite passives), failures
-included. `make r5` repeats review case R5, and `make netlist` writes the cell netlists to
+included. `make mismatch` also writes each sample's duty and error to runs/mismatch_samples.csv.
+At commit 78d82c3 (with edits to README.md and doc/failures.md alone not yet committed, set aside
+while the stamps were written) its 200 samples met the row with 0.026 °C to spare (the table below), while the
+row's 30 fixed seeds are narrower than the 200 (sigma 0.375 °C against 0.465 °C).
+`make r5` repeats review case R5, and `make netlist` writes the cell netlists to
 build/netlist/. `make layout` draws the front end with Magic into
 build/layout/frontend.gds, and `make picture` draws doc/frontend.png from it with KLayout.
 `make model` and `make datasheet` are not built yet.
@@ -98,6 +102,7 @@ in signoff/pending holds every row that is not met.
 | frequency, slow mode | 2 to 6 kHz | 2.80 to 4.38 kHz | CI run, speed |
 | slow less fast reading | within 0.3 °C | 0.063 to 0.165 °C | CI run, speed |
 | pair-averaged mismatch error, mean and 3 sigma | within 1.5 °C | mean -0.062 °C, sigma 0.375 °C over 30 samples, -1.19 to +1.06 °C | CI run, mismatch |
+| the same, 200 samples (review case R7) | within 1.5 °C | mean -0.081 °C, sigma 0.465 °C, -1.474 to +1.313 °C | `make mismatch` at 78d82c3 |
 | reading change, 3.0 to 3.6 V | within 0.3 °C | 0.007 to 0.017 °C | CI run, supply |
 | supply current at tt | at most 80 uA | 46.0 uA | CI run, transfer |
 | first edge after 3.0 V (a rising edge), fast / slow | at most 1 ms | 0.062 to 0.108 ms / 0.274 to 0.382 ms | CI run, startup |
@@ -123,11 +128,11 @@ swap. The breakdown bench (DC, tt, 30 seeds, not in CI) puts the largest shares 
 sigma in the sg13_hv PMOS (0.32 °C, nearly all in the front end's unit sources) and the sg13_hv
 NMOS (0.22 °C); each amplifier instance alone gives 0.08 °C (PTAT) and 0.14 °C (I_BE).
 
-The reading line in circuit/reading.inc has a slope of 0.002529 per °C and puts 27 °C at a duty
-of 0.43596 (line run, tt, 3.3 V). It was fitted on the first circuit and has not been fitted
-again since the amplifiers were resized and the front end drawn. The duty at 27 °C of the CI run,
-0.43586, reads 26.96 °C on it, so the mismatch mean above holds about -0.04 °C of that
-difference.
+The reading line in circuit/reading.inc has a slope of 0.0025288 per °C and puts 27 °C at a duty
+of 0.435856 (line run at commit 78d82c3: tt, 3.3 V, fast mode, with the extracted front end; the
+seven-point fit deviates by at most 0.052 °C). It was fitted again after the amplifiers were
+resized and the front end drawn; the first circuit's line put 27 °C at 0.435955, so readings on
+it were about 0.04 °C low.
 
 ### Crossed corners
 
@@ -224,7 +229,7 @@ costs about 900 timepoints shorter than 1 ns; signoff/pending says what is left 
 | circuit/ | the hand-written top level, the estimated wire loads and the reading line |
 | bench/ | ngspice testbenches, one per row of the specification and per review case, the include of the supply, pins and OUT edge count, and the crossed corners |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tools/ | the pair measurement used by the benches, the line fit, the mismatch breakdown and the stamp of runs/ |
+| tools/ | the pair measurement used by the benches, the line fit, the mismatch breakdown, the stamp of runs/ and the per-sample table of make mismatch |
 | runs/ | long runs written by make targets, with the commit they ran on |
 | tests/ | unit tests, planted faults (tests/faults/) and test inputs (tests/cases/) |
 | layout/ | the Magic script of the front end, its EXTBlock step and its picture |
