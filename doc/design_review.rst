@@ -198,7 +198,8 @@ row come from ``signoff sim`` runs at the commit "Transfer bench: V_DS margins o
 folding sinks ...", after the amplifier was resized. "CI run 2" is ``bash .ci/run`` on a clean
 clone of main at commit cba51f1 ("frontend.toml: the ready cell's netlist among the schematic
 blocks"), with the front end drawn and extracted and the other blocks as schematics; the README
-gives its whole table. "Line run" is ``make line``; block runs were made with ``signoff sim`` on
+gives its whole table. "CI run 3" is the same on a clean clone at commit 3d2a22c, with one thread
+per ngspice run and the reading line fitted again on the extracted front end. "Line run" is ``make line``; block runs were made with ``signoff sim`` on
 the bench named.
 
 .. list-table::
@@ -352,9 +353,10 @@ the bench named.
        found its last two pairs apart by more than 0.01 C. Until commit 78d82c3 every ngspice run
        took two threads, so CPU read from wall time was low by about a third; with one thread a
        fast-mode reading costs about 200 s of CPU at tt (159 to 258 s over the 200 samples of
-       ``make mismatch``, eight runs sharing the cores), against 60 s: not met, in
-       signoff/pending, with the levers tried (doc/failures.md).
-     - CI run 2, run logs with ``rusage all``; ``make mismatch`` at 78d82c3
+       ``make mismatch``, eight runs sharing the cores; about 185 s in CI run 3's transfer
+       runs), against 60 s. CI run 3 took 396 CPU-minutes against 200 and 65.0 minutes against
+       30. Not met, in signoff/pending, with the levers tried (doc/failures.md).
+     - CI runs 2 and 3, run logs with ``rusage all``; ``make mismatch`` at 78d82c3
    * - R12
      - PTAT loop 66.2 to 79.0 degrees and I_BE loop 72.0 to 84.4 degrees in CI run 2 (first
        circuit: 50.8 and 91.5 degrees at worst).

@@ -83,13 +83,13 @@ therefore a rising edge, and a pair can start at it.
 Every whole-circuit row simulates the front end as drawn and extracted (capacitance only), with
 the other blocks as schematics and the estimated wire loads of circuit/wires.spice; signoff's
 status words read "met on the schematic" because those blocks are not drawn. "CI run" is
-`bash .ci/run` on a clean clone of main at the commit "frontend.toml: the ready cell's netlist
-among the schematic blocks" (cba51f1), which ran `signoff run signoff/frontend.toml` (SIGNOFF
-PASS) and `signoff run signoff/rieka_duty.toml` at tt, ss_cold and ff_hot. That run ended SIGNOFF
-FAIL only because the mismatch row, now met, still stood in signoff/pending. The row was taken out,
-and `.ci/run` on a clean clone of the next commit (2e02c49) ended SIGNOFF PASS for the front end
-and SIGNOFF OPEN for the whole circuit, with model_agreement and the no_ptat_miller_cap fault
-open, in 74.7 minutes and 469 CPU-minutes. "Line run" is `make line`. The pending list
+`bash .ci/run` on a clean clone of main at commit 3d2a22c ("make mismatch: 200 samples at tt
+recorded in runs/ ..."), beside the shared folder so that the lock check ran. It ran `signoff run
+signoff/frontend.toml` (SIGNOFF PASS) and `signoff run signoff/rieka_duty.toml` at tt, ss_cold and
+ff_hot (SIGNOFF OPEN: model_agreement and the no_ptat_miller_cap fault open, both in
+signoff/pending), and exited 0 after 65.0 minutes and 396 CPU-minutes. The circuit is the one of
+the CI run before it (2e02c49); what changed is one thread per ngspice run and the reading line,
+fitted again, which moves every reading by about +0.04 °C. "Line run" is `make line`. The pending list
 in signoff/pending holds every row that is not met.
 
 | figure | specification | result | run |
@@ -101,7 +101,7 @@ in signoff/pending holds every row that is not met.
 | frequency, fast mode | 16 to 48 kHz | 21.7 to 34.1 kHz | CI run, speed |
 | frequency, slow mode | 2 to 6 kHz | 2.80 to 4.38 kHz | CI run, speed |
 | slow less fast reading | within 0.3 °C | 0.063 to 0.165 °C | CI run, speed |
-| pair-averaged mismatch error, mean and 3 sigma | within 1.5 °C | mean -0.062 °C, sigma 0.375 °C over 30 samples, -1.19 to +1.06 °C | CI run, mismatch |
+| pair-averaged mismatch error, mean and 3 sigma | within 1.5 °C | mean -0.023 °C, sigma 0.375 °C over 30 samples, -1.15 to +1.10 °C | CI run, mismatch |
 | the same, 200 samples (review case R7) | within 1.5 °C | mean -0.081 °C, sigma 0.465 °C, -1.474 to +1.313 °C | `make mismatch` at 78d82c3 |
 | reading change, 3.0 to 3.6 V | within 0.3 °C | 0.007 to 0.017 °C | CI run, supply |
 | supply current at tt | at most 80 uA | 46.0 uA | CI run, transfer |
@@ -198,28 +198,34 @@ stepping. The tt duty is 0.4359, against 0.4360 on the schematic.
 
 Every whole-circuit run ends at the fifth rising edge of OUT, that is after two pairs from the
 first rising edge, which comes once the loops have settled, and its post-script refuses a run
-whose two pairs differ by more than 0.01 °C. Each ngspice run is single-threaded, so its wall
-time in the CI run, read from `rusage all` in its log (or from its log's times where the deck has
-none), is its CPU time.
+whose two pairs differ by more than 0.01 °C. Every deck sets `set num_threads=1`, so each ngspice
+run takes one thread, and its wall time in the CI run, read from `rusage all` in its log (or
+from its log's file times where the deck has none), is its CPU time. Until commit 78d82c3 the
+decks lacked that line and each run took two threads, so the table of the earlier CI runs, read
+the same way, was low by about a third (doc/failures.md).
 
 | bench | runs in CI | CPU per run | CPU in all |
 |---|---|---|---|
-| transfer | 3, three fast-mode readings each | 537 to 565 s | 27 min |
-| linearity | 3, seven fast-mode readings each | 1326 to 1371 s | 67 min |
-| speed | 9, a fast-mode and a slow-mode reading each | 363 to 487 s | 65 min |
-| mismatch | 30, one fast-mode reading each | 193 to 282 s | 118 min |
-| supply | 6, two fast-mode readings each | 436 to 479 s | 46 min |
-| startup | 6, a fast and a slow start-up with two pairs each | 470 to 543 s | 51 min |
-| speedchange | 1 | 732 s | 12 min |
-| stability, logic, edge_charge, follower, mirrors_dc | 18 | 2 to 56 s | 9 min |
+| transfer | 3, three fast-mode readings each | 541 to 562 s | 28 min |
+| linearity | 3, seven fast-mode readings each | 1248 to 1321 s | 64 min |
+| speed | 9, a fast-mode and a slow-mode reading each | 381 to 501 s | 64 min |
+| mismatch | 30, one fast-mode reading each | 143 to 267 s | 99 min |
+| supply | 6, two fast-mode readings each | 395 to 476 s | 43 min |
+| startup | 6, a fast and a slow start-up with two pairs each | 459 to 525 s | 49 min |
+| speedchange | 1 | 634 s | 11 min |
+| stability, logic, edge_charge, follower, mirrors_dc | 18 | 1 to 45 s | 8 min |
+| planted faults (stability and logic on patched copies) | 18 | 27 to 175 s | 22 min |
+| function_drawn (frontend.toml) | 3 | 181 to 208 s | 10 min |
 
-A fast-mode reading costs about 180 s of CPU at tt in the CI run (transfer, three readings in 537
-to 565 s) and 193 to 282 s with mismatch, against the 60 s aimed at, and the rows of
-signoff/rieka_duty.toml took 395 CPU-minutes. The whole of `.ci/run` took 430 CPU-minutes
-(its user time), against 200, and 71.5 minutes on eight cores, of which 58 went to the rows of
-signoff/rieka_duty.toml and 9 to its planted faults. OUT is held
-until the I_BE loop has slewed and settled, about 150 us into each run, and every edge of OUT
-costs about 900 timepoints shorter than 1 ns; signoff/pending says what is left to try.
+A fast-mode reading costs about 185 s of CPU at tt in the CI run (transfer, three readings in
+541 to 562 s), and 143 to 267 s in the mismatch runs, against the 60 s aimed at. The whole of
+`.ci/run` took 396 CPU-minutes (its user time, read with /usr/bin/time) against 200, and 65.0
+minutes on eight cores against 30. Both are not met and stand in signoff/pending. A reading's
+timepoints (typical deck at tt) go 20 % to the first 20 us of supply ramp, 22 % to the I_BE
+loop's slew and the hold until READY, and 57 % to the four periods from the first rising edge of
+OUT, where each edge of OUT costs about 900 steps of a few picoseconds through the comparator,
+toggle and phase drivers. Looser step control (reltol, chgtol, a longer longest step) was tried
+and stops the slow-mode start-up (doc/failures.md); signoff/pending says what is left to try.
 
 ## Layout of the project
 
