@@ -351,7 +351,7 @@ the bench named.
    * - R10, S5
      - Every whole-circuit run ends at the fifth rising edge of OUT, and no post-script in CI run 2
        found its last two pairs apart by more than 0.01 C. Until commit 78d82c3 every ngspice run
-       took two threads, so CPU read from wall time was low by about a third; with one thread a
+       took two threads, and CI's user time was 469 CPU-minutes (CI run 2); with one thread a
        fast-mode reading costs about 200 s of CPU at tt (159 to 258 s over the 200 samples of
        ``make mismatch``, eight runs sharing the cores; about 185 s in CI run 3's transfer
        runs), against 60 s. CI run 3 took 396 CPU-minutes against 200 and 65.0 minutes against

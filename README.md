@@ -201,8 +201,10 @@ first rising edge, which comes once the loops have settled, and its post-script 
 whose two pairs differ by more than 0.01 °C. Every deck sets `set num_threads=1`, so each ngspice
 run takes one thread, and its wall time in the CI run, read from `rusage all` in its log (or
 from its log's file times where the deck has none), is its CPU time. Until commit 78d82c3 the
-decks lacked that line and each run took two threads, so the table of the earlier CI runs, read
-the same way, was low by about a third (doc/failures.md).
+decks lacked that line and each run took two threads. With eight such runs sharing eight cores in
+CI, each still got about one core, so the earlier tables, read the same way, were close per bench
+(transfer 27 min then, 28 min now); the whole run's user time fell from 469 to 396 CPU-minutes,
+16 % (doc/failures.md).
 
 | bench | runs in CI | CPU per run | CPU in all |
 |---|---|---|---|

@@ -44,7 +44,7 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **The speedchange bench never set its switch time.** Its measure of the last falling edge used {vdd/2} inside .control, which ngspice does not evaluate, so the measure failed and alterparam got no value (a unit suffix in the following let was mended to 1e-6). Its first transient, 120 us, also ended before the first falling edge of OUT after start-up (the first edge comes at about 123 us at tt). Fix: the measure compares OUT with a node at half the supply, the first transient runs 200 us, SPEED falls 10 us into the last low phase, and the post-script refuses a run in which OUT was high at the change.
 - **Bench runs read a stale netlist.** `signoff sim` reads build/netlist/ as it stands, and a bias netlist written from a trial schematic (a weaker kick) was still there after the schematic was put back, so the first per-corner runs of the mended benches simulated that trial bias cell. Their figures were dropped; the documented ones come from the CI run, which netlists from source. Fix: `make netlist` before any `signoff sim` run.
 - **A looser relative tolerance broke slow-mode start-up.** With reltol=1e-3 a fast-mode reading at tt took 80 s of CPU against 137 s, and the pairs moved by under 1e-6 of duty, but the slow-mode start-up stopped with "timestep too small" at 15 us (tt, 27 °C) and the speedchange run at 505 us, both in the npn13G2 of the front end; reltol=3e-4 stopped at 234 us. Fix: none in the benches; every run keeps reltol=1e-4, and the cost of a reading is cut by ending each run on a count of OUT edges instead.
-- **Every ngspice run took two threads.** The kit notes ask for `set num_threads=1` in every run, and no deck had it, so the kit's OSDI devices loaded on two threads: the typical deck at tt took 293 s of user time for 149 s of wall time (measured here with /usr/bin/time, eight runs sharing the cores). The README's CPU table, which read CPU time from each run's wall time, was low by that factor, and the CI runs' user time (430 and 469 CPU-minutes) was the true figure. Fix: `set num_threads=1` opens every deck's control section and the decks that tools/breakdown.py writes; the same run then took 189 s of user time, with the same pairs to 1e-6 of duty.
+- **Every ngspice run took two threads.** The kit notes ask for `set num_threads=1` in every run, and no deck had it, so the kit's OSDI devices loaded on two threads: the typical deck at tt took 293 s of user time for 149 s of wall time (measured here with /usr/bin/time, eight runs sharing the cores). In CI, where eight runs shared eight cores, each run still got about one core, so the README's CPU table, read from each run's wall time, stayed close per bench, and the CI runs' user time (430 and 469 CPU-minutes) was the true total. Fix: `set num_threads=1` opens every deck's control section and the decks that tools/breakdown.py writes; the same run then took 189 s of user time, with the same pairs to 1e-6 of duty, and the next CI run took 396 CPU-minutes of user time against 469 (16 % less) in about the same per-bench wall times.
 - **Looser step control stopped the slow-mode start-up again.** Tried as the next lever on the cost of a reading, on the typical deck at tt (single-threaded, eight runs sharing the cores): the default chgtol (1e-14) cut the fast-mode reading from 189 s to 133 s (10,078 timepoints against 15,474, the same pairs to 1e-6 of duty), but the slow-mode start-up stopped with "timestep too small" at 234 us, in the comparator's latch as it decides the edge that releases OUT; a 1 us longest step (`tran 1u`) stopped at 119 us fast and 47 us slow; trtol=7 changed nothing; selft=0 on the extracted npns did not help (slow mode stopped at 346 us) and moved the duty by 3.3e-5 (0.013 °C). chgtol=1e-15 was brought in for a latch that settled wrong across one long step (comparator, above). Fix: none; the options stay, and the cost stays in signoff/pending.
 
 ## Drawn front end
