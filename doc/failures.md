@@ -34,6 +34,8 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **"Timestep too small" at the comparator decision.** A Schmitt stage after the first stage switched so fast that every retried step failed. Fix: the Schmitt stage was removed; hysteresis comes only from the switched reference taps.
 - **A ratio sense released OUT while the supply was still ramping.** The first loop sense compared a copy of I_BE with eight times a copy of I_PTAT and latched READY at the end of its delay. At 125 °C I_BE is only 2.2 times I_PTAT, and the PB line falls behind a 100 us supply ramp by up to 0.34 V without reaching that ratio, so READY rose 50 us into the ramp at 1.65 V and the first pair after the supply reached 3.0 V read 37 °C low (startup, tt, 125 °C). A PB level sense, added next, moved READY only to 2.2 V (68 us). Fix: the ready cell senses the slope of PB instead, through 1.5 pF into a diode that is biased at I_PTAT/130, so the settling delay starts only when PB has stopped rising, whatever the temperature. The PB level sense stays, so that a slow supply ramp cannot release OUT under about 2 V.
 
+- **Slow ramps through the comparator stopped on "timestep too small".** The static-threshold ramps of model/timing.py stopped at the comparator edge at 0.1 mV/us (tt, 27 °C), at 0.5 mV/us with the mirrors cell on INT, and at 0.5 mV/us at -40 °C. With long steps up to the edge, ngspice also flipped the comparator up to 15 mV early. Fix: two passes at 5 and 0.5 mV/us, each slow only in a window around each threshold with 200 steps across it, and the timed runs load PHASE and PHASEB with the steering gates' capacitance in place of the mirrors cell.
+
 ## Whole circuit
 
 - **The I_BE loop oscillated with the PTAT compensation.** With a 1.35 pF Miller capacitor the I_BE loop swung RBE from 0 to 2.5 V at about 70 kHz, because its feedback factor is about twelve times that of the PTAT loop. Fix: its own Miller capacitor (86 um square, about 11 pF).
