@@ -54,3 +54,8 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **Latch-up rule LU.a on every unit source.** With the n-tap ring alone around the row, the middle of each 20 um wide unit lay more than 20 um from a well tie. Fix: an n-tap strip between neighbouring units, tied to the VDD rail.
 - **Contacts at the edge of the tap rings (Cnt.c, Cnt.g2).** A ring painted as contact alone gets cuts flush with its diffusion. Fix: a 1 um diffusion ring with a 0.6 um contact ring inside it.
 - **The stability bench's start-up was too short at a crossed corner.** With ff devices and wcs passives at 3.6 V, the I_BE loop was still slewing after the bench's 100 us start-up transient (PB drift 11 to 15 mV over its last microsecond), so both runs stopped before the .ac analysis (make crossed, corner ff_hot_wcs). Fix: the start-up transient runs 200 us; the margins there are then 75.5 and 77.4 degrees (PTAT) and 80.5 and 83.1 degrees (I_BE) at -40 and 125 °C, and tt is unchanged.
+
+## Model
+
+- **The converters' operating point fails on the extracted front end.** With the extracted netlist (tt, 27 °C, state a_high), Newton stepping from the start-up nodesets fails, and so do gmin and source stepping, also with selft=0 on every npn and itl1=2000. The fallback transient op then ends with the I_BE loop open (2.48 V error at RBE) and 3.2 uA into INT, against 0.34 uA at the end of the start-up transient itself. With the schematic front end the same op converges directly in 1 s. Not fixed yet: the noise estimate (model/noise.py) and the breakdown bench both stop on it through the loop check, so their figures so far come from the schematic front end.
+- **ngspice numbers its noise plots across analyses.** After two DC sweeps the spectra of the first noise analysis were in noise2, and `setplot noise1` failed. Fix: `setplot previous` right after the analysis, whose current plot is the integrated noise.
