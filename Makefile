@@ -14,7 +14,7 @@ XSCHEM_HOME := build/xschem-home
 SIM := build/signoff/rieka_duty.sim
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout picture typical line sweep mismatch crossed r5 model datasheet test
+.PHONY: all netlist layout picture typical line sweep mismatch crossed r5 record datasheet model test
 all: netlist layout
 
 # NETLISTS
@@ -91,9 +91,19 @@ r5: netlist layout
 	cd build/r5 && patch -p1 -s < tests/cases/r5_mirror_offset.patch && $(MAKE) -s netlist layout \
 	  && signoff sim $(CONFIG) ptat_pair --corner tt
 
+# RECORD AND DATASHEET
+# record reads the folders of the last whole run of rieka_duty.toml (make test or signoff run)
+record:
+	@mkdir -p runs
+	$(PYTHON) tools/figures.py build/signoff/rieka_duty/spec runs/figures.csv
+
+# needs matplotlib; reads only what runs/ holds, so it works on a fresh clone
+datasheet:
+	$(PYTHON) tools/datasheet.py runs doc
+
 # NOT BUILT YET
-model datasheet:
-	@echo "make $@: the Python model and the datasheet are not built yet (listed in signoff/pending)"; exit 1
+model:
+	@echo "make $@: the Python model is not built yet (listed in signoff/pending)"; exit 1
 
 # TESTS
 test: netlist layout

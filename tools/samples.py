@@ -9,22 +9,14 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+from figures import read_post  # noqa: E402
 from stamp import commit  # noqa: E402
-
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
 def read_sample(folder):
     """The figures of one sample's post.log, as a dict; a missing or garbled log is an error."""
     log = Path(folder) / "post.log"
-    if not log.is_file():
-        raise ValueError(f"{log} was not written")
-    figures = {}
-    for line in log.read_text().splitlines():
-        match = FIGURE.match(line.strip())
-        if not match:
-            raise ValueError(f"{log}: unparsed line {line!r}")
-        figures[match.group(1)] = float(match.group(2))
+    figures = read_post(log)
     if set(figures) != {"duty", "error_c"}:
         raise ValueError(f"{log} holds {sorted(figures)}, not duty and error_c")
     return figures

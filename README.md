@@ -36,10 +36,11 @@ make test         # netlists, unit tests, the whole sign-off, then the pending l
 ```
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, xschem, ngspice 45, Magic, netgen,
-KLayout with its Python module, and the `signoff` command. `signoff` is the project's sign-off
-tool: `make test` runs `signoff run` on each whole configuration, signoff/frontend.toml (the
-drawn front end: DRC, LVS, extraction and function_drawn) and signoff/rieka_duty.toml (every row
-of the specification on the whole circuit), and only a last line SIGNOFF PASS is signed off.
+KLayout with its Python module, and the `signoff` command. `make datasheet` also needs
+matplotlib. `signoff` is the project's sign-off tool: `make test` runs `signoff run` on each
+whole configuration, signoff/frontend.toml (the drawn front end: DRC, LVS, extraction and
+function_drawn) and signoff/rieka_duty.toml (every row of the specification on the whole
+circuit), and only a last line SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that fails stands in `signoff/pending`.
 
 Other targets: `make line` fits the reading line at typical in fast mode into circuit/reading.inc.
@@ -54,7 +55,10 @@ row's 30 fixed seeds are narrower than the 200 (sigma 0.375 °C against 0.465 °
 `make r5` repeats review case R5, and `make netlist` writes the cell netlists to
 build/netlist/. `make layout` draws the front end with Magic into
 build/layout/frontend.gds, and `make picture` draws doc/frontend.png from it with KLayout.
-`make model` and `make datasheet` are not built yet.
+`make record` writes every figure of the last whole run of signoff/rieka_duty.toml (`make test`
+or `signoff run`) to runs/figures.csv, each row with its bench, run folder and commit.
+`make datasheet` draws the plots of doc/datasheet.md from runs/ alone, so it works on a fresh
+clone. `make model` is not built yet.
 
 ## Pins
 
@@ -237,8 +241,8 @@ and stops the slow-mode start-up (doc/failures.md); signoff/pending says what is
 | circuit/ | the hand-written top level, the estimated wire loads and the reading line |
 | bench/ | ngspice testbenches, one per row of the specification and per review case, the include of the supply, pins and OUT edge count, and the crossed corners |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tools/ | the pair measurement used by the benches, the line fit, the mismatch breakdown, the stamp of runs/ and the per-sample table of make mismatch |
+| tools/ | the pair measurement used by the benches, the line fit, the mismatch breakdown, the stamp of runs/, the per-sample table of make mismatch, the figure record and the datasheet's plots |
 | runs/ | long runs written by make targets, with the commit they ran on |
 | tests/ | unit tests, planted faults (tests/faults/) and test inputs (tests/cases/) |
 | layout/ | the Magic script of the front end, its EXTBlock step and its picture |
-| doc/ | the design review, the design failures met so far and the picture of the front end |
+| doc/ | the datasheet and its plots, the design review, the design failures met so far and the picture of the front end |

@@ -1,0 +1,141 @@
+# rieka-duty datasheet
+
+rieka-duty is a temperature sensor macro for the IHP SG13G2 process, placed on the die of an
+automotive or industrial actuator chip. Its one output pin carries a duty cycle that is linear in
+die temperature from -40 to 125 °C, so any timer capture can read it without a shared clock. It
+runs from 3.0 to 3.6 V and is built from sg13_hv devices, npn13G2 transistors, rppd resistors and
+cap_cmim capacitors.
+
+The macro is an asynchronous charge-balancing relaxation oscillator. Two npn13G2 sides are biased
+8:1 from a unit array of cascoded PMOS sources, and two amplifiers turn dV_BE and V_BE into
+I_PTAT and I_BE. Mirrors form I1 = I_BE - I_PTAT and I2 = 3 I_PTAT - 0.25 I_BE, which charge and
+discharge an integrator in turn between the two thresholds of a comparator. Charge balance gives
+I1 t_high = I2 t_low, so the duty cycle is M = I2/(I1 + I2) and the comparator delay, the
+capacitor and the hysteresis drop out. A toggle flip-flop swaps the 8:1 ratio and chops the PTAT
+amplifier at every rising edge of OUT, so amplifier offset, mirror mismatch and npn ratio error
+cancel over each pair of periods.
+
+```
+                 PG                                   EIGHT, ONE
+  bias ──► amplifier (PTAT, chopped) ◄── INA, INB ── chopper ◄──► frontend ── COPY ──┐
+   │  kick on PG ──────────────────────────────────────────► (npn A, B; unit array;  │
+   │                                                          R_A, R_B, R_BE)        │
+   └──► amplifier (I_BE, held) ◄── VBE ── chopper                    ▲ RBE           │
+              │ PB                                                   │               │
+              └──────────────────────────► mirrors (copies, dump follower) ◄─────────┘
+                                              │ INT
+                      SPEED ──► integrator ───┴──► comparator ──► toggle, phases ──► OUT
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 3.0 to 3.6 V |
+| VSS | supply | ground |
+| SPEED | input | high selects fast mode, low selects slow mode |
+| OUT | output | duty-cycle output, push-pull |
+
+## Operating conditions
+
+| parameter | min | max | unit |
+|---|---|---|---|
+| supply voltage | 3.0 | 3.6 | V |
+| die temperature | -40 | 125 | °C |
+| load on OUT | | 1 | pF |
+
+The load on OUT is the one of every testbench. A larger load has not been simulated.
+
+## Electrical characteristics
+
+The figures hold in fast mode at 27 °C unless a condition says otherwise. The min and max columns
+are taken over the three corners below, and typ is the tt figure. Each temperature-swept bench
+runs its corner's devices, passives and supply at its own temperatures.
+
+| corner | devices | resistors, capacitors, npn | supply |
+|---|---|---|---|
+| tt | typical | typical | 3.3 V |
+| ss_cold | slow | worst case | 3.0 V |
+| ff_hot | fast | best case | 3.6 V |
+
+| parameter | condition | min | typ | max | unit | source |
+|---|---|---|---|---|---|---|
+| duty cycle | | to come | 0.4359 | to come | | extracted front end, CI run at 3d2a22c (transfer) |
+| duty span | 125 °C less -40 °C | 0.4133 | 0.4174 | 0.4200 | | extracted front end, CI run at 3d2a22c (transfer) |
+| deviation from the best-fit line | seven temperatures, -40 to 125 °C | | 0.052 | 0.113 | °C | extracted front end, CI run at 3d2a22c (linearity) |
+| deviation from the best-fit line | every 5 °C, -40 to 125 °C | | (model, to come) | (model, to come) | °C | model |
+| frequency, fast mode | -40 to 125 °C | 21.7 | to come | 34.1 | kHz | extracted front end, CI run at 3d2a22c (speed) |
+| frequency, slow mode | -40 to 125 °C | 2.80 | to come | 4.38 | kHz | extracted front end, CI run at 3d2a22c (speed) |
+| slow-mode less fast-mode reading | -40, 27 and 125 °C | 0.063 | | 0.165 | °C | extracted front end, CI run at 3d2a22c (speed) |
+| reading change, 3.0 to 3.6 V | -40 and 125 °C | 0.007 | | 0.017 | °C | extracted front end, CI run at 3d2a22c (supply) |
+| supply current | 3.3 V | | 46.0 | | µA | extracted front end, CI run at 3d2a22c (transfer) |
+| supply current | -40 to 125 °C | (model, to come) | | (model, to come) | µA | model |
+| reading error from mismatch, mean | tt, 200 samples | | -0.081 | | °C | extracted front end, make mismatch at 78d82c3 |
+| reading error from mismatch, mean ± 3σ | tt, 200 samples | -1.474 | | 1.313 | °C | extracted front end, make mismatch at 78d82c3 |
+| first edge of OUT after VDD reaches 3.0 V, fast mode | -40 and 125 °C | 0.062 | | 0.108 | ms | extracted front end, CI run at 3d2a22c (startup) |
+| first edge of OUT after VDD reaches 3.0 V, slow mode | -40 and 125 °C | 0.274 | | 0.382 | ms | extracted front end, CI run at 3d2a22c (startup) |
+| first pair less a settled pair, fast mode | -40 and 125 °C | -0.00005 | | 0.00012 | °C | extracted front end, CI run at 3d2a22c (startup) |
+| first pair less a settled pair, slow mode | -40 and 125 °C | -0.00004 | | 0.00069 | °C | extracted front end, CI run at 3d2a22c (startup) |
+| resolution of one pair, rms | fast mode | | (model, to come) | | °C | model |
+| model less transistor reading | five temperatures | (model, to come) | | (model, to come) | °C | model |
+
+"Extracted front end" means a transistor-level simulation with the front end as drawn and
+extracted (capacitance only), and every other block as a schematic with the estimated wire loads
+of circuit/wires.spice. "CI run" is `bash .ci/run` on a clean clone at commit 3d2a22c, with the
+bench named in parentheses. The mismatch figures come from the 200 samples of `make mismatch`,
+and the CI run's own 30 samples give mean -0.023 °C and σ 0.375 °C. The reading is not trimmed.
+
+![duty cycle and deviation from the best-fit line](duty.png)
+
+![frequency in fast and slow mode](frequency.png)
+
+![supply current](supply.png)
+
+![reading error from mismatch](mismatch.png)
+
+## Reading the output
+
+A reading is one pair of periods that starts at a rising edge of OUT. The chopper swaps at every
+rising edge, so the two periods of a pair run in opposite chopper states and their errors cancel.
+A timer captures the rising edges at t_r0, t_r1 and t_r2 and the falling edges at t_f1 and t_f2
+in between, and we have
+
+    M = (t_high,1 + t_high,2) / (T_1 + T_2) = ((t_f1 - t_r0) + (t_f2 - t_r1)) / (t_r2 - t_r0)
+
+The temperature is then
+
+    temperature = (M - line_offset) / line_slope
+
+with the line in circuit/reading.inc. It was fitted at tt, 3.3 V and fast mode on the extracted
+front end (line run at 78d82c3), with line_slope = 0.0025288 per °C and line_offset = 0.36748
+(the duty at 0 °C). It puts 27 °C at a duty of 0.435856.
+
+## Averaging
+
+Several pairs can be averaged by summing the high times and the periods of 2N consecutive
+periods that start at a rising edge. White noise in the reading then falls as 1/√N. A pair takes
+59 to 92 µs in fast mode and 0.46 to 0.71 ms in slow mode.
+
+| pairs averaged | conversion time, fast mode | resolution, rms |
+|---|---|---|
+| 1 | 59 to 92 µs | (model, to come) |
+| 4 | 0.23 to 0.37 ms | (model, to come) |
+| 16 | 0.94 to 1.5 ms | (model, to come) |
+| 64 | 3.8 to 5.9 ms | (model, to come) |
+
+## Power-up and change of SPEED
+
+OUT is held low after power-up until both loops have settled and the supply has stopped ramping.
+OUT is then released at the start of a high phase, so the first edge is a rising edge and a pair
+can start at it. A change of SPEED does not hold OUT again.
+
+After a change of SPEED, a reading must start no earlier than the second rising edge of OUT.
+The slow-mode capacitor is held at VSS while it is disconnected, so the first period after the
+change is stretched, and a pair from the first rising edge after SPEED falls reads about 50 °C
+high.
+
+## Layout
+
+The front end (npn array, unit sources and rppd resistors) is drawn, common-centroid with
+dummies, and measures 313.5 µm by 227.3 µm (71,275 µm²). The other blocks are not drawn yet, so
+the macro's area is not known.
