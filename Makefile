@@ -14,7 +14,8 @@ XSCHEM_HOME := build/xschem-home
 SIM := build/signoff/rieka_duty.sim
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlist layout picture typical line sweep mismatch crossed r5 record datasheet model test
+.PHONY: all netlist layout picture typical line sweep mismatch crossed r5 record datasheet model model_linearity test
+comma := ,
 all: netlist layout
 
 # NETLISTS
@@ -101,9 +102,25 @@ record:
 datasheet:
 	$(PYTHON) tools/datasheet.py runs doc
 
-# NOT BUILT YET
-model:
-	@echo "make $@: the Python model is not built yet (listed in signoff/pending)"; exit 1
+# MODEL
+# The block runs of the budget bench feed both targets; make reuses them until a cell, the layout or
+# the model's block code changes.
+TEMP ?= 27
+SPEED ?= fast
+MODEL_CORNERS := tt ss_cold ff_hot
+BUDGET := $(SIM).budget/spec/budget
+MODEL_CODE := model/bench.py model/blocks.py model/timing.py bench/typical.sp circuit/rieka_duty.spice circuit/wires.spice
+
+$(BUDGET)/tt/blocks.json: $(NETLISTS) build/layout/frontend.gds $(MODEL_CODE)
+	signoff sim $(CONFIG) budget --corner tt
+
+model: $(BUDGET)/tt/blocks.json
+	$(PYTHON) model/report.py point $< $(TEMP) $(SPEED)
+
+model_linearity: netlist layout
+	@mkdir -p runs
+	signoff sim $(CONFIG) budget --corner $(subst $(eval) ,$(comma),$(MODEL_CORNERS))
+	$(PYTHON) model/report.py linearity runs/model_linearity.csv $(foreach corner,$(MODEL_CORNERS),$(corner)=$(BUDGET)/$(corner)/blocks.json)
 
 # TESTS
 test: netlist layout

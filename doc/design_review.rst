@@ -243,8 +243,11 @@ the bench named.
    * - R6
      - Duty 0.436 at 27 C, tt. With R_BE/R_PTAT = 16/5 the quantity f/(M(1-M)), which follows
        I1 + I2, changes by 0.79 % (tt), 0.80 % (ss_cold) and 0.81 % (ff_hot) from -40 to 125 C.
-       The model's own R6 test is later work and has not been run.
-     - CI run, transfer bench
+       The model takes dV_BE at each temperature from the converters run. Its R6 test scales
+       dV_BE by T from 27 C on the block results of a model run at tt, and the model then misses
+       the transistors by more than 0.2 C (tests/test_model.py); with the measured dV_BE it meets
+       them within 0.07 C.
+     - CI run, transfer bench and model bench; tests/test_model.py
    * - R7
      - Not met: 30 samples at tt give a mean of -1.03 C and a sigma of 1.71 C, far from the
        0.33 C of the budget. Most of it is the offset of the unchopped I_BE amplifier, 4.7 mV sigma
@@ -362,6 +365,4 @@ the bench named.
        circuit: 50.8 and 91.5 degrees at worst).
      - CI run 2, stability bench
 
-The model's R6 test, which must fail when dV_BE/T is taken as constant, belongs to the model and
-has not been run.
 

@@ -5,8 +5,10 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import breakdown  # noqa: E402
+from blocks import at_temperature  # noqa: E402,F401
 from breakdown import Failed  # noqa: E402
 
 # FREQUENCY RANGE
@@ -153,28 +155,15 @@ def quiet_neighbours(state):
 
 
 def converter_deck(head, netlist, state, nodeset):
-    return f"""* converter noise of state {state}
-{head}
-{netlist}
-vdd vdd 0 {{vdd}}
-{quiet_neighbours(state)}
-{nodeset}
-.control
-set num_threads=1
-op
-let integrator = i(eint)
-let ibe_error = v(xconv.rbe) - v(xconv.vbe)
-let ptat_error = v(xconv.ina) - v(xconv.inb)
-let comparator_bias = i(vcomparator)
-print integrator ibe_error ptat_error comparator_bias
+    more = f"""let comparator_bias = i(vcomparator)
+print comparator_bias
 noise v(int, intmid) vprobe dec {PER_DECADE} {LOWEST:g} {HIGHEST:g} 1
 setplot previous
 set filetype=ascii
 write {state}.raw
 rusage time
-.endc
-.end
 """
+    return breakdown.point_deck(head, netlist, state, nodeset, "noise", quiet_neighbours(state), more)
 
 
 def held_comparator(cells):
@@ -232,13 +221,6 @@ rusage time
 
 
 # RUNS
-def at_temperature(head_text, temperature):
-    text, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temperature:g}", head_text)
-    if count != 1:
-        raise Failed(f"the header has {count} .temp lines, not one")
-    return text
-
-
 def printed(text, name):
     found = re.search(rf"(?m)^{name}\s*=\s*(\S+)", text)
     try:

@@ -7,25 +7,27 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import breakdown  # noqa: E402
 import pair  # noqa: E402
+from blocks import at_temperature  # noqa: E402,F401
 from breakdown import Failed  # noqa: E402
 
 # The static ramps run between these fractions of VDD, quickly except in a window around each
-# threshold. The first pass centres its windows on the ladder taps at 8/21 and 13/21 of VDD, the
-# second on what the first found.
+# ladder tap, at 8/21 and 13/21 of VDD.
 RAMP_BOTTOM = 0.2
 RAMP_TOP = 0.8
 QUICK_SLOPE = 1e5
 NOMINAL = (8 / 21, 13 / 21)
-FIRST_WINDOW = 0.2
-FIRST_SLOPE = 5000.0
-SECOND_WINDOW = 0.01
-SECOND_SLOPE = 500.0
+WINDOW = 0.2
+SLOPE = 5000.0
 
 # ngspice takes long steps up to a comparator edge and can flip the comparator early inside one,
-# so the step through a window sets the error of the threshold (about 1.4 times the step).
+# so the step through a window sets the error of the threshold (about 1.4 times the step, some
+# 3 mV). A slower second pass stopped on "timestep too small" at some temperatures, and it is not
+# needed: the delays are taken from these same levels, so an error in a threshold moves its delay
+# the other way and the point at which the currents change place stays where it is.
 WINDOW_POINTS = 200
 
 # the timed ramps start and turn this far beyond each threshold, in V
@@ -43,6 +45,10 @@ AC_FREQUENCY = 1e3
 
 SETTLE = 10e-6
 
+# The longest step of the timed ramps. Slow-mode ramps at a few mV/us otherwise take steps of a
+# microsecond, longer than the delays, and the crossing falls after the edge that it caused.
+DELAY_STEP = 20e-9
+
 # two 0.5u/0.45u steering gates and the 2u and 1u gates of an inverter on each phase line, in F
 STEERING_GATES = "10f"
 
@@ -50,14 +56,6 @@ SPEEDS = ("fast", "slow")
 
 
 # HEADER
-def at_temperature(head_text, temperature):
-    """The header with its .temp line set to `temperature`."""
-    text, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temperature:g}", head_text)
-    if count != 1:
-        raise Failed(f"the header holds {count} .temp lines, not 1")
-    return text
-
-
 def supply_of(head_text):
     found = re.findall(r"(?im)^\.param\s+vdd\s*=\s*([-+0-9.eE]+)\s*$", head_text)
     if len(found) != 1:
@@ -144,10 +142,12 @@ xrin ramp int 0 rppd w=1e-6 l=77e-6 m=1 b=0
 
 
 def transient(head, cells, body, stop, step, table):
+    # trtol=1 keeps the steps short through the comparator's decisions, as in the whole-circuit decks
     return f"""* {table}
 {head}
 {cells}
 {body}
+.option trtol=1
 .control
 set num_threads=1
 set wr_vecnames
@@ -222,7 +222,7 @@ def delay_deck(head, cells, vdd, speed_level, v_high, v_low, slope_high, slope_l
     rise = (top - bottom) / slope_high
     points = [(0, top), (SETTLE, top), (SETTLE + fall, bottom), (SETTLE + fall + rise, top)]
     body = neighbours(speed_level, mirrors=False) + timing_blocks() + ramp_drive(points)
-    return transient(head, cells, body, SETTLE + fall + rise, min(fall, rise) / 100, "delays"), points
+    return transient(head, cells, body, SETTLE + fall + rise, min(fall / 100, rise / 100, DELAY_STEP), "delays"), points
 
 
 # READERS
@@ -296,8 +296,15 @@ def swap_delays(table, vdd, v_high, v_low, turns):
     for name, threshold, rising, start, end in (("low", v_low, False, turns[0], turns[1]),
                                                 ("high", v_high, True, turns[1], turns[2])):
         inside = lambda times: times[(times > start) & (times < end)]  # noqa: E731
-        crossed = only(inside(pair.crossings(time, level, threshold, rising)), f"crossings of the {name} threshold")
-        after = lambda times: times[(times > crossed) & (times < end)]  # noqa: E731
+        # The comparator's kick as it decides can take INT back across a threshold that was found
+        # a few mV off, so the first crossing is the one that made the decision.
+        crossings = inside(pair.crossings(time, level, threshold, rising))
+        if len(crossings) == 0:
+            raise Failed(f"no crossing of the {name} threshold")
+        crossed = crossings[0]
+        # Edges are taken anywhere between the turns, not only after the crossing: in slow mode a
+        # threshold error of a few mV is a microsecond of ramp, longer than the delay itself.
+        after = inside
         # PHASEB rises and PHASE falls at the end of a high phase, and the other way round
         made = only(after(pair.crossings(time, table["v(phaseb)" if rising else "v(phase)"], half, True)),
                     f"makes after the {name} crossing")
@@ -326,12 +333,10 @@ def measure(folder, head_text, cells, temperature, i1, i2, speed):
 
     # STATIC THRESHOLDS
     centres = [level * vdd for level in NOMINAL]
-    for number, window, slope in ((1, FIRST_WINDOW, FIRST_SLOPE), (2, SECOND_WINDOW, SECOND_SLOPE)):
-        (folder / "thresholds.txt").unlink(missing_ok=True)
-        breakdown.ngspice(threshold_deck(head, cells, vdd, speed_level, centres, window, slope), folder,
-                          f"{stem}_thresholds_{number}")
-        v_high, v_low = trip_levels(table_of(folder / "thresholds.txt"), vdd, centres, window)
-        centres = [v_low, v_high]
+    (folder / "thresholds.txt").unlink(missing_ok=True)
+    breakdown.ngspice(threshold_deck(head, cells, vdd, speed_level, centres, WINDOW, SLOPE), folder,
+                      f"{stem}_thresholds")
+    v_high, v_low = trip_levels(table_of(folder / "thresholds.txt"), vdd, centres, WINDOW)
 
     # CAPACITANCE
     middle, half_span = (v_high + v_low) / 2, (v_high - v_low) / 2

@@ -192,12 +192,14 @@ def nodesets(path):
     return "\n".join(f".nodeset v({name})={value:.9g}" for name, value in found.items())
 
 
-def point_deck(head, netlist, state, nodeset, case="nominal"):
+def point_deck(head, netlist, state, nodeset, case="nominal", around=None, more=""):
+    """The operating point of one state; `around` replaces the neighbours and `more` adds control
+    lines after the printed point."""
     return f"""* operating point of state {state}, {case}
 {head}
 {netlist}
 vdd vdd 0 {{vdd}}
-{neighbours(state)}
+{neighbours(state) if around is None else around}
 {nodeset}
 .control
 set num_threads=1
@@ -206,7 +208,7 @@ let integrator = i(eint)
 let ibe_error = v(xconv.rbe) - v(xconv.vbe)
 let ptat_error = v(xconv.ina) - v(xconv.inb)
 print integrator ibe_error ptat_error
-.endc
+{more}.endc
 .end
 """
 

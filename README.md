@@ -58,7 +58,9 @@ build/layout/frontend.gds, and `make picture` draws doc/frontend.png from it wit
 `make record` writes every figure of the last whole run of signoff/rieka_duty.toml (`make test`
 or `signoff run`) to runs/figures.csv, each row with its bench, run folder and commit.
 `make datasheet` draws the plots of doc/datasheet.md from runs/ alone, so it works on a fresh
-clone. `make model` is not built yet.
+clone. `make model TEMP=27 SPEED=fast` prints the model's duty, reading and frequency at typical
+with its error budget term by term, and `make model_linearity` writes the model's reading every
+5 °C from -40 to 125 °C, in both speeds at tt, ss_cold and ff_hot, to runs/model_linearity.csv.
 
 ## Pins
 
@@ -113,7 +115,8 @@ in signoff/pending holds every row that is not met.
 | PTAT loop phase margin | at least 45° | 66.2 to 79.0° | CI run, stability |
 | I_BE loop phase margin | at least 45° | 72.0 to 84.4° | CI run, stability |
 | logic errors | 0 | 0 at every corner | CI run, logic |
-| model against transistors | at most 0.2 °C | the model is not built yet | |
+| model against transistors, fast mode, -40, 0, 40, 85 and 125 °C | at most 0.2 °C | 0.067 °C (tt), 0.055 °C (ss_cold), 0.067 °C (ff_hot), the model reading low | model run, model |
+| pair resolution, fast mode, rms (stretch) | at most 0.02 °C | 0.031 to 0.033 °C, an estimate from .noise | model run, model |
 
 The project's own rows hold the first pair after power-up within 0.05 °C of a settled pair
 (-0.00005 to 0.00012 °C fast, -0.00004 to 0.00069 °C slow), I1 and I2 flat to 0.1 % over INT =
@@ -159,6 +162,7 @@ Each fault is a patch in tests/faults/ that the sign-off applies to a copy. In t
 |---|---|---|
 | ptat_miller_cap_width | the PTAT Miller capacitor entered at half its width | stability_ptat, 27.5° at worst, 5 of 6 points below 45° |
 | toggle_falling_edge | swapped clock phases in the toggle flip-flop | logic, 9 errors at every corner |
+| ptat_sink_unit_width | one unit of the 3 I_PTAT/16 sink copy entered 4 um wide instead of 5 um | mirror_ratios on the model's mirror block, b2 7.1 % low at tt (patched copy, `signoff sim ... ratios`) |
 | chop_tap | CHOP taken from the undelayed tap | logic, 4 gap errors at every corner |
 | npn_on_side_b | one side-A npn lifted to the TB line in the layout script | LVS of signoff/frontend.toml |
 | no_ptat_miller_cap | the PTAT Miller capacitor left out | not caught: the loop oscillates and every stability run ends in an error, which does not count as a catch; a listed miss in signoff/pending |
@@ -222,6 +226,8 @@ CI, each still got about one core, so the earlier tables, read the same way, wer
 | stability, logic, edge_charge, follower, mirrors_dc | 18 | 1 to 45 s | 8 min |
 | planted faults (stability and logic on patched copies) | 18 | 27 to 175 s | 22 min |
 | function_drawn (frontend.toml) | 3 | 181 to 208 s | 10 min |
+| model (model run, not yet in CI) | 3, block runs at five temperatures, the noise estimate and five fast-mode readings each | 25 to 26 min | 78 min |
+| ratios (model run, not yet in CI) | 3, the mirror block at five temperatures | about 15 s | 1 min |
 
 A fast-mode reading costs about 185 s of CPU at tt in the CI run (transfer, three readings in
 541 to 562 s), and 143 to 267 s in the mismatch runs, against the 60 s aimed at. The whole of
@@ -233,6 +239,82 @@ OUT, where each edge of OUT costs about 900 steps of a few picoseconds through t
 toggle and phase drivers. Looser step control (reltol, chgtol, a longer longest step) was tried
 and stops the slow-mode start-up (doc/failures.md); signoff/pending says what is left to try.
 
+## Model
+
+model/ holds a model of the pair duty cycle in Python, whose parameters come from block runs at
+the corner under test. Nothing in it is typed in from an earlier run. In each chopper state it
+takes
+
+    I_PTAT = (dV_BE + e_PTAT)/R_PTAT      I_BE = (V_BE + e_BE)/R_BE
+    I1 = a1 I_BE - b1 c I_PTAT           I2 = b2 c I_PTAT - a2 I_BE
+
+with V_BE, dV_BE, R_PTAT, R_BE, the loop errors e and the PTAT copy ratio c from the front end
+as it runs in the converters, and the copy ratios a1, b1, a2 and b2 (1/8, 1/16, 1/32 and 3/16 by
+design) from the mirrors. Each period then runs from one threshold to the other, less the
+undershoot or plus the overshoot that the comparator's delays leave, with the capacitance that
+INT carries in that phase and the charge that each edge and each chopper swap puts into INT. The
+pair's duty cycle is the sum of its two high times over the sum of its two periods, and OUT
+adds its own skew against PHASE. The reading goes through the line in circuit/reading.inc.
+dV_BE is taken at each temperature from the front end, never as dV_BE/T from one temperature
+(review case R6).
+
+| block run | what it gives | file |
+|---|---|---|
+| the converters as in the macro, started from a supply ramp and chopped through four 15 us phases at fixed times, INT held at mid-supply through 10 kohm | V_BE, dV_BE, R_PTAT, R_BE, both loop errors, c, I1 and I2 at the end of each phase of the last pair, and the charge into INT at each edge of PHASE, with the swap's share from the charge of the COPY and RBE lines | model/blocks.py |
+| the mirrors with I_BE and the PTAT copy from stand-ins, one at a time, INT held at mid-supply | a1, b1, a2, b2 | model/blocks.py |
+| the comparator, toggle and phases cells on INT, driven through 20 kohm of rppd; the integrator, comparator and mirrors at INT for .ac | thresholds, delays to PHASE and OUT at the real slopes, the capacitance at INT in each phase | model/timing.py |
+| .noise of the converters and mirrors in each of the four states, and of the comparator at its lower threshold | the resolution estimate | model/noise.py |
+
+The converters' operating point cannot be found with the extracted front end (doc/failures.md),
+so the front end figures come from a transient, and the noise estimate, which needs an
+operating point, runs on the front end's schematic. ngspice has no periodic noise analysis and
+its devices are silent in transient, so the resolution is an estimate from .noise: each device's
+current noise at INT, weighted by the pair's window in each phase, with the PTAT amplifier's 1/f
+noise taken as chopped away, and the comparator's input noise at the lower threshold.
+
+The model bench (`command = "python3 model/bench.py model"`) runs these blocks at -40, 0, 40, 85
+and 125 °C, the model, and the typical deck's fast-mode reading of the whole circuit with the
+extracted front end at the same five temperatures, and prints model.agreement_c, the largest
+difference of the two readings. In the model run the model reads 0.011 to 0.067 °C below the
+transistors at every point and corner, and its frequency is 0.1 to 0.2 % low. The resolution
+estimate is 0.032 °C rms at tt, over the stretch row's 0.02 °C. Its largest terms are the PTAT
+amplifier's white noise (0.022 °C), the front end (0.014 °C), the mirrors (0.014 °C) and the
+comparator (0.011 °C).
+
+`make model` at 27 °C in fast mode (budget run) reads 26.997 °C at a duty of 0.435751 and
+30.20 kHz. The budget starts from the ideal circuit on the front end's own V_BE, dV_BE and
+resistors and adds one term at a time:
+
+| term | reading, °C |
+|---|---|
+| ideal circuit (design copy ratios, no loop error, one capacitance, no charge or delay) | 27.788 |
+| copy ratios as built (the quarter copy of I_BE is 1.5 % high) | -0.622 |
+| capacitance of each copy's own node, on INT in its own phase only | -0.199 |
+| I_BE amplifier's offset | +0.000 |
+| PTAT amplifier's offset, cancelled to first order by the pair | +0.002 |
+| PTAT amplifier's residual after the swap, 2 tau_spike f_ch V_spike | +0.016 |
+| the I_BE loop's kick at each swap | +0.001 |
+| switch charge at each edge of PHASE | -0.008 |
+| comparator delays and OUT's skew | +0.020 |
+
+The ideal circuit's 0.79 °C and the copy ratios are fixed offsets that the reading line takes
+up at typical. In slow mode the model reads 0.15 °C above fast mode at 27 °C, against 0.08 °C
+in the transistors' speed bench at tt; the speeds are not part of the model's row.
+`make model_linearity` puts the model's largest deviation from its own line, every 5 °C in fast
+mode, at 0.071 °C (tt), 0.142 °C (ss_cold) and 0.041 °C (ff_hot), and its fast-mode frequency
+at 21.7 to 34.6 kHz.
+
+The model also judges the mirrors on their own. The ratios bench runs the mirror block at the
+five temperatures with stand-ins at the currents of 27 °C, and the project row mirror_ratios
+holds every copy ratio within 2 % of its design value. The design's worst is the quarter copy of
+I_BE, 1.42 to 1.58 % high (model run, ratios).
+
+"Model run" is `signoff sim signoff/rieka_duty.toml model --corner tt,ss_cold,ff_hot` and the same
+for the ratios bench, on this commit's cells and model code but for two later mends in
+model/timing.py (trtol=1 in its decks, and the first crossing of a threshold taken as the
+decision), which the fast-mode runs did not meet. "Budget run" is `make model_linearity` and
+`make model`, with both mends.
+
 ## Layout of the project
 
 | folder | contents |
@@ -241,6 +323,7 @@ and stops the slow-mode start-up (doc/failures.md); signoff/pending says what is
 | circuit/ | the hand-written top level, the estimated wire loads and the reading line |
 | bench/ | ngspice testbenches, one per row of the specification and per review case, the include of the supply, pins and OUT edge count, and the crossed corners |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
+| model/ | the model of errors and noise: its block runs, equations, timing and noise blocks, the command benches model, budget and ratios, and the report of make model |
 | tools/ | the pair measurement used by the benches, the line fit, the mismatch breakdown, the stamp of runs/, the per-sample table of make mismatch, the figure record and the datasheet's plots |
 | runs/ | long runs written by make targets, with the commit they ran on |
 | tests/ | unit tests, planted faults (tests/faults/) and test inputs (tests/cases/) |

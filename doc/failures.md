@@ -34,7 +34,6 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **"Timestep too small" at the comparator decision.** A Schmitt stage after the first stage switched so fast that every retried step failed. Fix: the Schmitt stage was removed; hysteresis comes only from the switched reference taps.
 - **A ratio sense released OUT while the supply was still ramping.** The first loop sense compared a copy of I_BE with eight times a copy of I_PTAT and latched READY at the end of its delay. At 125 °C I_BE is only 2.2 times I_PTAT, and the PB line falls behind a 100 us supply ramp by up to 0.34 V without reaching that ratio, so READY rose 50 us into the ramp at 1.65 V and the first pair after the supply reached 3.0 V read 37 °C low (startup, tt, 125 °C). A PB level sense, added next, moved READY only to 2.2 V (68 us). Fix: the ready cell senses the slope of PB instead, through 1.5 pF into a diode that is biased at I_PTAT/130, so the settling delay starts only when PB has stopped rising, whatever the temperature. The PB level sense stays, so that a slow supply ramp cannot release OUT under about 2 V.
 
-- **Slow ramps through the comparator stopped on "timestep too small".** The static-threshold ramps of model/timing.py stopped at the comparator edge at 0.1 mV/us (tt, 27 °C), at 0.5 mV/us with the mirrors cell on INT, and at 0.5 mV/us at -40 °C. With long steps up to the edge, ngspice also flipped the comparator up to 15 mV early. Fix: two passes at 5 and 0.5 mV/us, each slow only in a window around each threshold with 200 steps across it, and the timed runs load PHASE and PHASEB with the steering gates' capacitance in place of the mirrors cell.
 
 ## Whole circuit
 
@@ -59,5 +58,8 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 
 ## Model
 
-- **The converters' operating point fails on the extracted front end.** With the extracted netlist (tt, 27 °C, state a_high), Newton stepping from the start-up nodesets fails, and so do gmin and source stepping, also with selft=0 on every npn and itl1=2000. The fallback transient op then ends with the I_BE loop open (2.48 V error at RBE) and 3.2 uA into INT, against 0.34 uA at the end of the start-up transient itself. With the schematic front end the same op converges directly in 1 s. Not fixed yet: the noise estimate (model/noise.py) and the breakdown bench both stop on it through the loop check, so their figures so far come from the schematic front end.
+- **No DC operating point of the extracted front end.** With the extracted netlist (tt, 27 °C), Newton stepping from the start-up nodesets fails, and so do gmin and source stepping, also with selft=0 on every npn and itl1=2000, both with the converters' own amplifiers and with ideal servos in their place. The fallback transient op then lands with the I_BE loop open (2.48 V at RBE against the npn's 0.65 V), and a `dc temp` sweep started from it gives wrong points for the first two temperatures. With the schematic front end the same op converges in 1 s. Fix: the model takes its front end, converter and swap figures from a chopped transient of the converters, which starts from a supply ramp as the whole-circuit runs do (model/blocks.py, 27 s of CPU per temperature), and the noise estimate, which needs an operating point, runs on the front end's schematic; the breakdown bench, which is not in CI, still stops on it.
+- **Slow ramps through the comparator stopped on "timestep too small".** The static-threshold ramps of model/timing.py stopped at the comparator edge at 0.1 mV/us (tt, 27 °C), at 0.5 mV/us with the mirrors cell on INT, at 0.5 mV/us at -40 °C, and in the model bench's first run at 0.5 mV/us at 40 °C. With long steps up to the edge, ngspice also flipped the comparator up to 15 mV early. Fix: one pass at 5 mV/us, slow only in a window around each threshold with 200 steps across it, and the timed runs load PHASE and PHASEB with the steering gates' capacitance in place of the mirrors cell. The threshold error of the single pass (about 3 mV) does not reach the model, because the delays are measured from the same levels.
+- **Slow-mode delays lost their edges.** The timed ramps of slow mode (3 mV/us at -40 °C) ran with steps of 1.3 us, longer than the 0.3 to 0.6 us delays, and with a threshold a few mV off, the crossing fell after the PHASE edge that it caused, so the run found no edge after it (budget bench, tt, -40 °C). Fix: at most 20 ns steps in the timed ramps, and the edges are searched between the turns of the ramp, not only after the crossing.
+- **The first model read 0.12 to 0.16 °C high.** Its currents came from the converters with INT held at mid-supply, which match the whole circuit's to seven digits, and it used one capacitance at INT for both phases (model bench, tt, first run). A run of the whole circuit with a sensor at the mirrors' INT port showed why: each copy's own node, behind its steering switch and 50 kohm of rppd, rides on INT only in its own phase and on DUMP in the other, so INT carries 12 fF more in the low phase than in the high one (6.071 against 6.083 pF, tt). That lengthens the low phase by 0.2 % and moves the duty by about -5e-4 (-0.19 °C at 0 °C, tt). Fix: the timing block measures the capacitance at INT in each phase, and the model charges each phase on its own; the model then reads 0.01 to 0.07 °C low at every corner.
 - **ngspice numbers its noise plots across analyses.** After two DC sweeps the spectra of the first noise analysis were in noise2, and `setplot noise1` failed. Fix: `setplot previous` right after the analysis, whose current plot is the integrated noise.
