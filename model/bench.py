@@ -3,7 +3,6 @@
 import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -127,6 +126,8 @@ def model(folder, head, cells, vdd):
         figures(f"supply_ua_{name}", supply * 1e6)
     figures("agreement_c", worst)
 
+    # ngspice has no periodic noise analysis and its devices are silent in transient, so the
+    # resolution is an estimate from .noise in each phase, on the front end's schematic.
     room = equations.interpolate(points, NOISE_AT)
     fast = room["timing"]["fast"]
     estimate = noise.estimate(folder, head, blocks.schematic_front(cells), NOISE_AT, fast["capacitance"],

@@ -9,7 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 import breakdown  # noqa: E402
-from breakdown import Failed, ngspice  # noqa: E402,F401
+import pair  # noqa: E402
+from breakdown import Failed  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -38,25 +39,6 @@ def sensed_top():
     if count != 1:
         raise Failed("the top level has no front end instance in the expected form")
     return text
-
-
-def table(path, columns):
-    """Columns of a wrdata table written with wr_vecnames, by name."""
-    lines = [line.split() for line in Path(path).read_text().split("\n") if line.strip()] if Path(path).is_file() else []
-    if len(lines) < 2:
-        raise Failed(f"{Path(path).name} was not written or holds no rows")
-    names = lines[0]
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise Failed(f"{Path(path).name} has no column {missing[0]}")
-    try:
-        rows = [[float(word) for word in line] for line in lines[1:]]
-    except ValueError:
-        raise Failed(f"{Path(path).name} holds a word that is no number") from None
-    if any(len(row) != len(names) for row in rows) or not all(math.isfinite(v) for row in rows for v in row):
-        raise Failed(f"{Path(path).name} has a short or non-finite row")
-    return {name: [row[names.index(name)] for row in rows] for name in columns}
-
 
 
 # CONVERTERS
@@ -152,8 +134,16 @@ MIDDLE = OVERLAP / 2 + EDGE / 2  # the currents change place here
 
 def load_converters(path):
     """The converters run as a dict of columns, time included."""
-    found = table(path, ["time"] + SENSED)
-    return {name: np.array(values) for name, values in found.items()}
+    try:
+        found = pair.load(path)
+    except pair.Unreadable as error:
+        raise Failed(str(error)) from None
+    missing = [name for name in SENSED if name not in found]
+    if missing:
+        raise Failed(f"{Path(path).name} has no column {missing[0]}")
+    if not all(np.all(np.isfinite(found[name])) for name in ["time"] + SENSED):
+        raise Failed(f"{Path(path).name} holds a value that is not finite")
+    return found
 
 
 def integral(columns, name, start, end):
@@ -183,11 +173,12 @@ def converter_state(columns, period):
     settled = {name: average(columns, name, start + HIGH - SETTLED - GUARD, start + HIGH - GUARD) for name in SENSED}
     discharge = average(columns, "i(eint)", start + HIGH + LOW - SETTLED - GUARD, start + HIGH + LOW - GUARD)
     one = settled["i(v.xconv.vsense_one)"]
-    previous = -average(columns, "i(eint)", start - SETTLED - GUARD, start - GUARD)
+    before = average(columns, "i(eint)", start - SETTLED - GUARD, start - GUARD)
 
     def swap(name):
         """Charge of a front end line above its settled value through the high phase after a swap."""
         return step_charge(columns, name, start - LEAD, start, start + HIGH - GUARD, settled[name], settled[name])
+
     found = {
         "state": state,
         "vbe": settled[high],
@@ -205,7 +196,7 @@ def converter_state(columns, period):
         "swap_copy": swap("i(v.xconv.vsense_copy)"),
         "swap_be": swap("i(v.xconv.vsense_rbe)"),
         "rise_charge": step_charge(columns, "i(eint)", start - LEAD, start + MIDDLE, start + HIGH - GUARD,
-                                   -previous, settled["i(eint)"]),
+                                   before, settled["i(eint)"]),
         "fall_charge": step_charge(columns, "i(eint)", start + HIGH - LEAD, start + HIGH + MIDDLE,
                                    start + HIGH + LOW - GUARD, settled["i(eint)"], discharge),
     }

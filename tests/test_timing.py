@@ -146,3 +146,12 @@ def test_header_temperature_and_supply():
         timing.at_temperature(HEADER.replace(".temp 27\n", ""), 125)
     with pytest.raises(timing.Failed):
         timing.supply_of(HEADER.replace(".param vdd=3.3\n", ""))
+
+
+def test_swap_delays_start_at_the_first_crossing_when_a_kick_crosses_back():
+    table = swapping(120e-9, 300e-9)
+    time = table["time"]
+    # 2.5 mV back down from 50 ns after the upper crossing, below the threshold again for 150 ns
+    table["v(int)"] = table["v(int)"] - np.where((time > 60.05e-6) & (time < 60.2e-6), 0.0025, 0.0)
+    found = timing.swap_delays(table, VDD, 2.05, 1.25, TURNS)
+    assert found["delay_high"] == pytest.approx(300e-9, abs=1e-9)
