@@ -4,6 +4,7 @@ import json
 import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -62,13 +63,13 @@ def reading_deck(head, cells, temperature):
 
 
 def transistor_reading(folder, head, cells, temperature, vdd, line):
-    folder = Path(folder)
-    stem = f"reading_{pair.name_of(temperature)}"
+    """Duty, frequency and supply current of one reading, run in a folder of its own."""
+    folder = Path(folder) / f"reading_{pair.name_of(temperature)}"
+    folder.mkdir(exist_ok=True)
     (folder / "typical.txt").unlink(missing_ok=True)
-    ngspice(reading_deck(head, cells, temperature), folder, stem)
-    (folder / "typical.txt").rename(folder / f"{stem}.txt")
-    duty, frequency = pair.duty_of(folder, stem, vdd, line[0])[:2]
-    supply = pair.supply_of(folder, stem, vdd, line[0])
+    ngspice(reading_deck(head, cells, temperature), folder, "reading")
+    duty, frequency = pair.duty_of(folder, "typical", vdd, line[0])[:2]
+    supply = pair.supply_of(folder, "typical", vdd, line[0])
     return duty, frequency, supply
 
 
@@ -109,12 +110,20 @@ def figures(name, value):
 def model(folder, head, cells, vdd):
     """Agreement with the transistors at five temperatures in fast mode, and the noise estimate."""
     line = pair.line()[:2]
-    points = block_points(folder, head, cells, ["fast"])
-    save(folder, points)
+
+    # The five readings are the longest part, and each is one single-threaded ngspice run, so they
+    # run side by side with the block runs rather than after them.
+    with ThreadPoolExecutor(max_workers=len(AGREEMENT)) as pool:
+        readings = {temperature: pool.submit(transistor_reading, folder, head, cells, temperature, vdd, line)
+                    for temperature in AGREEMENT}
+        points = block_points(folder, head, cells, ["fast"])
+        save(folder, points)
+        measurements = {temperature: future.result() for temperature, future in readings.items()}
+
     worst = 0.0
     for temperature, point in points.items():
         duty, frequency, reading = model_at(point, "fast", line)
-        measured, measured_frequency, supply = transistor_reading(folder, head, cells, temperature, vdd, line)
+        measured, measured_frequency, supply = measurements[temperature]
         difference = reading - equations.reading(measured, line)
         worst = max(worst, abs(difference))
         name = pair.name_of(temperature)

@@ -77,7 +77,7 @@ def test_a_missing_spec_folder_fails(tmp_path):
 def test_a_folder_without_logs_fails(tmp_path):
     run_folder(tmp_path, "transfer", "tt", post="span = 0.4174\n")
     run_folder(tmp_path, "transfer", "ss_cold")
-    with pytest.raises(ValueError, match="neither post.log nor run.log"):
+    with pytest.raises(ValueError, match="neither post.log, run.log nor command.log"):
         figures.collect(tmp_path)
 
 
@@ -103,3 +103,12 @@ def test_a_run_without_figures_fails(tmp_path):
     run_folder(tmp_path, "supply", "tt_temp_-40", run="Stack = 0 bytes.\n")
     with pytest.raises(ValueError, match="no figures"):
         figures.collect(tmp_path)
+
+
+def test_a_command_bench_gives_its_log_and_a_garbled_one_fails(tmp_path):
+    folder = run_folder(tmp_path, "model", "tt")
+    (folder / "command.log").write_text("duty_m40 = 0.266194\nagreement_c = 0.0668\n")
+    assert figures.read_folder(folder) == {"duty_m40": 0.266194, "agreement_c": 0.0668}
+    (folder / "command.log").write_text("duty_m40 = 0.266194\nerror: ngspice stopped\n")
+    with pytest.raises(ValueError, match="unparsed line"):
+        figures.read_folder(folder)

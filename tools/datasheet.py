@@ -3,6 +3,7 @@
 import csv
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
@@ -188,8 +189,8 @@ def new_figure(plt, rows=1, ratios=None):
 
 
 def finish(plt, canvas, caption, target):
-    canvas.tight_layout(rect=(0, 0.05, 1, 1))
-    canvas.text(0.01, 0.012, caption, fontsize=7, color="0.3")
+    canvas.tight_layout(rect=(0, 0.07, 1, 1))
+    canvas.text(0.01, 0.012, textwrap.fill(caption, 130), fontsize=7, color="0.3")
     canvas.savefig(target, dpi=DPI)
     plt.close(canvas)
 
@@ -216,7 +217,7 @@ def draw_duty(plt, runs, target):
         bottom.plot(curve["temp_c"], deviation(curve["temp_c"], curve["duty"]), color=colour, linewidth=1)
         bottom.plot(temperatures, deviation(temperatures, duties), MARKERS[corner], color=colour, markerfacecolor="none")
     top.set_ylabel("duty cycle")
-    top.legend(fontsize=7, ncol=3, loc="upper left", title="fast mode, 3.3 V", title_fontsize=7)
+    top.legend(fontsize=7, ncol=3, loc="upper left", title="fast mode, each corner's supply", title_fontsize=7)
     top.grid(alpha=0.3)
     bottom.axhline(0, color="0.5", linewidth=0.5)
     bottom.set_xlabel("temperature (°C)")
@@ -287,15 +288,17 @@ def draw_supply(plt, runs, target):
         model_commits |= made
         current, made = figure(figures, figures_path, "transfer", corner, "supply_ua")
         commits.add(made)
-        axes.plot(temperatures, currents, color=COLOURS[corner], linewidth=1, label=f"{corner}, model")
+        axes.plot(temperatures, currents, MARKERS[corner] + "-", color=COLOURS[corner], linewidth=1,
+                  markersize=4, label=f"{corner}, model bench")
         axes.plot([27], [current], MARKERS[corner], color=COLOURS[corner], markerfacecolor="none",
-                  label=f"{corner}, transistors")
+                  label=f"{corner}, transfer bench")
     axes.set_xlabel("temperature (°C)")
     axes.set_ylabel("supply current (uA)")
-    axes.legend(fontsize=7, ncol=3, loc="upper left", title="fast mode, 3.3 V", title_fontsize=7)
+    axes.legend(fontsize=7, ncol=3, loc="upper left", title="fast mode, each corner's supply", title_fontsize=7)
     axes.grid(alpha=0.3)
-    finish(plt, canvas, f"Points: transistors, extracted front end, transfer bench. Lines: model bench. "
-                        f"Signoff run at {stamp(commits | model_commits)} (runs/figures.csv).", target)
+    finish(plt, canvas, f"Transistors, extracted front end: the five fast-mode readings of the model bench and the "
+                        f"transfer bench at 27 °C. Signoff run at {stamp(commits | model_commits)} (runs/figures.csv).",
+           target)
 
 
 PLOTS = {"duty": draw_duty, "frequency": draw_frequency, "mismatch": draw_mismatch, "supply": draw_supply}

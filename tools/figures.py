@@ -47,11 +47,14 @@ def read_run(log):
 
 
 def read_folder(folder):
-    """The figures of one run folder: run.log first, then post.log, whose figures take precedence."""
+    """The figures of one run folder: run.log first, then post.log, whose figures take precedence.
+    A command bench leaves command.log instead, which holds its figures alone."""
     folder = Path(folder)
-    post, run = folder / "post.log", folder / "run.log"
+    post, run, command = folder / "post.log", folder / "run.log", folder / "command.log"
+    if command.is_file() and not run.is_file():
+        return read_post(command)
     if not post.is_file() and not run.is_file():
-        raise ValueError(f"{folder} holds neither post.log nor run.log")
+        raise ValueError(f"{folder} holds neither post.log, run.log nor command.log")
     figures = read_run(run) if run.is_file() else {}
     if post.is_file():
         figures.update(read_post(post))

@@ -89,14 +89,13 @@ therefore a rising edge, and a pair can start at it.
 Every whole-circuit row simulates the front end as drawn and extracted (capacitance only), with
 the other blocks as schematics and the estimated wire loads of circuit/wires.spice; signoff's
 status words read "met on the schematic" because those blocks are not drawn. "CI run" is
-`bash .ci/run` on a clean clone of main at commit 3d2a22c ("make mismatch: 200 samples at tt
-recorded in runs/ ..."), beside the shared folder so that the lock check ran. It ran `signoff run
-signoff/frontend.toml` (SIGNOFF PASS) and `signoff run signoff/rieka_duty.toml` at tt, ss_cold and
-ff_hot (SIGNOFF OPEN: model_agreement and the no_ptat_miller_cap fault open, both in
-signoff/pending), and exited 0 after 65.0 minutes and 396 CPU-minutes. The circuit is the one of
-the CI run before it (2e02c49); what changed is one thread per ngspice run and the reading line,
-fitted again, which moves every reading by about +0.04 °C. "Line run" is `make line`. The pending list
-in signoff/pending holds every row that is not met.
+`bash .ci/run` on a clean clone of main at commit 9212e55 ("The model of errors and noise: ..."),
+beside the shared folder so that the lock check ran. It ran `signoff run signoff/frontend.toml`
+(SIGNOFF PASS) and `signoff run signoff/rieka_duty.toml` at tt, ss_cold and ff_hot (SIGNOFF
+OPEN: spec 24 of 24, faults 4 of 5 with the no_ptat_miller_cap miss in signoff/pending), and
+exited 0 after 102.6 minutes and 524 CPU-minutes (CPU time below). Its circuit is the one of the
+CI run at 3d2a22c, and every figure of the earlier rows came out the same. "Line run" is
+`make line`. The pending list in signoff/pending holds every row that is not met.
 
 | figure | specification | result | run |
 |---|---|---|---|
@@ -115,8 +114,8 @@ in signoff/pending holds every row that is not met.
 | PTAT loop phase margin | at least 45° | 66.2 to 79.0° | CI run, stability |
 | I_BE loop phase margin | at least 45° | 72.0 to 84.4° | CI run, stability |
 | logic errors | 0 | 0 at every corner | CI run, logic |
-| model against transistors, fast mode, -40, 0, 40, 85 and 125 °C | at most 0.2 °C | 0.067 °C (tt), 0.055 °C (ss_cold), 0.067 °C (ff_hot), the model reading low | model run, model |
-| pair resolution, fast mode, rms (stretch) | at most 0.02 °C | 0.031 to 0.033 °C, an estimate from .noise | model run, model |
+| model against transistors, fast mode, -40, 0, 40, 85 and 125 °C | at most 0.2 °C | 0.067 °C (tt), 0.055 °C (ss_cold), 0.067 °C (ff_hot), the model reading low | CI run, model |
+| pair resolution, fast mode, rms (stretch) | at most 0.02 °C | 0.031 to 0.033 °C, an estimate from .noise, not met | CI run, model |
 
 The project's own rows hold the first pair after power-up within 0.05 °C of a settled pair
 (-0.00005 to 0.00012 °C fast, -0.00004 to 0.00069 °C slow), I1 and I2 flat to 0.1 % over INT =
@@ -162,7 +161,7 @@ Each fault is a patch in tests/faults/ that the sign-off applies to a copy. In t
 |---|---|---|
 | ptat_miller_cap_width | the PTAT Miller capacitor entered at half its width | stability_ptat, 27.5° at worst, 5 of 6 points below 45° |
 | toggle_falling_edge | swapped clock phases in the toggle flip-flop | logic, 9 errors at every corner |
-| ptat_sink_unit_width | one unit of the 3 I_PTAT/16 sink copy entered 4 um wide instead of 5 um | mirror_ratios on the model's mirror block, b2 7.1 % low at tt (patched copy, `signoff sim ... ratios`) |
+| ptat_sink_unit_width | one unit of the 3 I_PTAT/16 sink copy entered 4 um wide instead of 5 um | mirror_ratios on the model's mirror block, 7.08 to 7.09 % at every corner |
 | chop_tap | CHOP taken from the undelayed tap | logic, 4 gap errors at every corner |
 | npn_on_side_b | one side-A npn lifted to the TB line in the layout script | LVS of signoff/frontend.toml |
 | no_ptat_miller_cap | the PTAT Miller capacitor left out | not caught: the loop oscillates and every stability run ends in an error, which does not count as a catch; a listed miss in signoff/pending |
@@ -207,12 +206,11 @@ stepping. The tt duty is 0.4359, against 0.4360 on the schematic.
 Every whole-circuit run ends at the fifth rising edge of OUT, that is after two pairs from the
 first rising edge, which comes once the loops have settled, and its post-script refuses a run
 whose two pairs differ by more than 0.01 °C. Every deck sets `set num_threads=1`, so each ngspice
-run takes one thread, and its wall time in the CI run, read from `rusage all` in its log (or
-from its log's file times where the deck has none), is its CPU time. Until commit 78d82c3 the
-decks lacked that line and each run took two threads. With eight such runs sharing eight cores in
-CI, each still got about one core, so the earlier tables, read the same way, were close per bench
-(transfer 27 min then, 28 min now); the whole run's user time fell from 469 to 396 CPU-minutes,
-16 % (doc/failures.md).
+run takes one thread. The table gives each run's wall time, read from `rusage all` in its log
+(or from its log's file times where the deck has none), which is its CPU time while no more runs
+than cores share the machine. The rows down to function_drawn come from the CI run at 3d2a22c,
+whose benches are those of the CI run; the model rows come from the CI run, during 13 minutes of
+which three runs of `make model_linearity` shared the machine, so those are upper bounds.
 
 | bench | runs in CI | CPU per run | CPU in all |
 |---|---|---|---|
@@ -226,18 +224,24 @@ CI, each still got about one core, so the earlier tables, read the same way, wer
 | stability, logic, edge_charge, follower, mirrors_dc | 18 | 1 to 45 s | 8 min |
 | planted faults (stability and logic on patched copies) | 18 | 27 to 175 s | 22 min |
 | function_drawn (frontend.toml) | 3 | 181 to 208 s | 10 min |
-| model (model run, not yet in CI) | 3, block runs at five temperatures, the noise estimate and five fast-mode readings each | 25 to 26 min | 78 min |
-| ratios (model run, not yet in CI) | 3, the mirror block at five temperatures | about 15 s | 1 min |
+| model | 3, block runs at five temperatures (190 to 235 s of converters runs), the noise estimate, and five fast-mode readings (1229 to 1323 s) | 1633 to 1770 s | 85 min |
+| ratios, and the ptat_sink_unit_width fault on it | 6, the mirror block at five temperatures | 16 to 20 s | 2 min |
 
-A fast-mode reading costs about 185 s of CPU at tt in the CI run (transfer, three readings in
-541 to 562 s), and 143 to 267 s in the mismatch runs, against the 60 s aimed at. The whole of
-`.ci/run` took 396 CPU-minutes (its user time, read with /usr/bin/time) against 200, and 65.0
-minutes on eight cores against 30. Both are not met and stand in signoff/pending. A reading's
-timepoints (typical deck at tt) go 20 % to the first 20 us of supply ramp, 22 % to the I_BE
-loop's slew and the hold until READY, and 57 % to the four periods from the first rising edge of
-OUT, where each edge of OUT costs about 900 steps of a few picoseconds through the comparator,
-toggle and phase drivers. Looser step control (reltol, chgtol, a longer longest step) was tried
-and stops the slow-mode start-up (doc/failures.md); signoff/pending says what is left to try.
+A fast-mode reading costs about 185 s of CPU at tt (transfer, three readings in 541 to 562 s in
+the CI run at 3d2a22c), and 143 to 267 s in the mismatch runs, against the 60 s aimed at. The
+whole of `.ci/run` took 524 CPU-minutes (its user time, read with /usr/bin/time) against 200,
+and 102.6 minutes on eight cores against 30, under the 120 minutes after which a CI run does not
+land. Both are not met and stand in signoff/pending. The sign-off starts the runs in the order
+of the rows, so the model bench, whose row comes last among the locked rows, started 46 minutes
+into the whole-circuit runs and then ran its five readings one after another for 27 to 30
+minutes with most cores idle. Since then the model bench runs its five readings side by side
+with its block runs (one ngspice thread each), which leaves its CPU time as it was and shortens
+its wall time to about that of its block runs and one reading. A reading's timepoints (typical
+deck at tt) go 20 % to the first 20 us of supply ramp, 22 % to the I_BE loop's slew and the hold
+until READY, and 57 % to the four periods from the first rising edge of OUT, where each edge of
+OUT costs about 900 steps of a few picoseconds through the comparator, toggle and phase
+drivers. Looser step control (reltol, chgtol, a longer longest step) was tried and stops the
+slow-mode start-up (doc/failures.md); signoff/pending says what is left to try.
 
 ## Model
 
@@ -275,7 +279,7 @@ noise taken as chopped away, and the comparator's input noise at the lower thres
 The model bench (`command = "python3 model/bench.py model"`) runs these blocks at -40, 0, 40, 85
 and 125 °C, the model, and the typical deck's fast-mode reading of the whole circuit with the
 extracted front end at the same five temperatures, and prints model.agreement_c, the largest
-difference of the two readings. In the model run the model reads 0.011 to 0.067 °C below the
+difference of the two readings. In the CI run the model reads 0.011 to 0.067 °C below the
 transistors at every point and corner, and its frequency is 0.1 to 0.2 % low. The resolution
 estimate is 0.032 °C rms at tt, over the stretch row's 0.02 °C. Its largest terms are the PTAT
 amplifier's white noise (0.022 °C), the front end (0.014 °C), the mirrors (0.014 °C) and the
@@ -298,8 +302,8 @@ resistors and adds one term at a time:
 | comparator delays and OUT's skew | +0.020 |
 
 The ideal circuit's 0.79 °C and the copy ratios are fixed offsets that the reading line takes
-up at typical. In slow mode the model reads 0.15 °C above fast mode at 27 °C, against 0.08 °C
-in the transistors' speed bench at tt; the speeds are not part of the model's row.
+up at typical. In slow mode the model reads 0.15 °C above fast mode at 27 °C, against 0.10 °C
+in the transistors' speed bench at tt (CI run); the speeds are not part of the model's row.
 `make model_linearity` puts the model's largest deviation from its own line, every 5 °C in fast
 mode, at 0.071 °C (tt), 0.142 °C (ss_cold) and 0.041 °C (ff_hot), and its fast-mode frequency
 at 21.7 to 34.6 kHz.
@@ -307,13 +311,12 @@ at 21.7 to 34.6 kHz.
 The model also judges the mirrors on their own. The ratios bench runs the mirror block at the
 five temperatures with stand-ins at the currents of 27 °C, and the project row mirror_ratios
 holds every copy ratio within 2 % of its design value. The design's worst is the quarter copy of
-I_BE, 1.42 to 1.58 % high (model run, ratios).
+I_BE, 1.52 to 1.58 % high at its worst temperature (CI run, ratios). The planted fault
+ptat_sink_unit_width moves the 3 I_PTAT/16 copy by 7.1 %, and this row catches it.
 
-"Model run" is `signoff sim signoff/rieka_duty.toml model --corner tt,ss_cold,ff_hot` and the same
-for the ratios bench, on this commit's cells and model code but for two later mends in
-model/timing.py (trtol=1 in its decks, and the first crossing of a threshold taken as the
-decision), which the fast-mode runs did not meet. "Budget run" is `make model_linearity` and
-`make model`, with both mends.
+"Budget run" is `make model_linearity`, then `make model`, in a clean clone of commit 9dec40d,
+whose model code differs from the CI run's only in how the converters table is read and how the
+noise deck is written.
 
 ## Layout of the project
 

@@ -60,28 +60,28 @@ runs its corner's devices, passives and supply at its own temperatures.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| duty cycle | | to come | 0.4359 | to come | | extracted front end, CI run at 3d2a22c (transfer) |
-| duty span | 125 °C less -40 °C | 0.4133 | 0.4174 | 0.4200 | | extracted front end, CI run at 3d2a22c (transfer) |
-| deviation from the best-fit line | seven temperatures, -40 to 125 °C | | 0.052 | 0.113 | °C | extracted front end, CI run at 3d2a22c (linearity) |
-| deviation from the best-fit line | every 5 °C, -40 to 125 °C | | (model, to come) | (model, to come) | °C | model |
-| frequency, fast mode | -40 to 125 °C | 21.7 | to come | 34.1 | kHz | extracted front end, CI run at 3d2a22c (speed) |
-| frequency, slow mode | -40 to 125 °C | 2.80 | to come | 4.38 | kHz | extracted front end, CI run at 3d2a22c (speed) |
-| slow-mode less fast-mode reading | -40, 27 and 125 °C | 0.063 | | 0.165 | °C | extracted front end, CI run at 3d2a22c (speed) |
-| reading change, 3.0 to 3.6 V | -40 and 125 °C | 0.007 | | 0.017 | °C | extracted front end, CI run at 3d2a22c (supply) |
-| supply current | 3.3 V | | 46.0 | | µA | extracted front end, CI run at 3d2a22c (transfer) |
-| supply current | -40 to 125 °C | (model, to come) | | (model, to come) | µA | model |
+| duty cycle | 27 °C | 0.4321 | 0.4359 | 0.4382 | | extracted front end, CI run at 9212e55 (transfer) |
+| duty span | 125 °C less -40 °C | 0.4133 | 0.4174 | 0.4200 | | extracted front end, CI run at 9212e55 (transfer) |
+| deviation from the best-fit line | seven temperatures, -40 to 125 °C | | 0.052 | 0.113 | °C | extracted front end, CI run at 9212e55 (linearity) |
+| deviation from the best-fit line | every 5 °C, -40 to 125 °C | | 0.071 | 0.142 | °C | model, make model_linearity at 9dec40d |
+| frequency, fast mode | -40 to 125 °C, typ at 27 °C | 21.7 | 30.2 | 34.1 | kHz | extracted front end, CI run at 9212e55 (speed) |
+| frequency, slow mode | -40 to 125 °C, typ at 27 °C | 2.80 | 3.89 | 4.38 | kHz | extracted front end, CI run at 9212e55 (speed) |
+| slow-mode less fast-mode reading | -40, 27 and 125 °C | 0.063 | | 0.165 | °C | extracted front end, CI run at 9212e55 (speed) |
+| reading change, 3.0 to 3.6 V | -40 and 125 °C | 0.007 | | 0.017 | °C | extracted front end, CI run at 9212e55 (supply) |
+| supply current | 3.3 V | | 46.0 | | µA | extracted front end, CI run at 9212e55 (transfer) |
+| supply current | -40 to 125 °C, each corner's supply | 35.9 | | 64.1 | µA | extracted front end, CI run at 9212e55 (model bench) |
 | reading error from mismatch, mean | tt, 200 samples | | -0.081 | | °C | extracted front end, make mismatch at 78d82c3 |
 | reading error from mismatch, mean ± 3σ | tt, 200 samples | -1.474 | | 1.313 | °C | extracted front end, make mismatch at 78d82c3 |
-| first edge of OUT after VDD reaches 3.0 V, fast mode | -40 and 125 °C | 0.062 | | 0.108 | ms | extracted front end, CI run at 3d2a22c (startup) |
-| first edge of OUT after VDD reaches 3.0 V, slow mode | -40 and 125 °C | 0.274 | | 0.382 | ms | extracted front end, CI run at 3d2a22c (startup) |
-| first pair less a settled pair, fast mode | -40 and 125 °C | -0.00005 | | 0.00012 | °C | extracted front end, CI run at 3d2a22c (startup) |
-| first pair less a settled pair, slow mode | -40 and 125 °C | -0.00004 | | 0.00069 | °C | extracted front end, CI run at 3d2a22c (startup) |
-| resolution of one pair, rms | fast mode | | (model, to come) | | °C | model |
-| model less transistor reading | five temperatures | (model, to come) | | (model, to come) | °C | model |
+| first edge of OUT after VDD reaches 3.0 V, fast mode | -40 and 125 °C | 0.062 | | 0.108 | ms | extracted front end, CI run at 9212e55 (startup) |
+| first edge of OUT after VDD reaches 3.0 V, slow mode | -40 and 125 °C | 0.274 | | 0.382 | ms | extracted front end, CI run at 9212e55 (startup) |
+| first pair less a settled pair, fast mode | -40 and 125 °C | -0.00005 | | 0.00012 | °C | extracted front end, CI run at 9212e55 (startup) |
+| first pair less a settled pair, slow mode | -40 and 125 °C | -0.00004 | | 0.00069 | °C | extracted front end, CI run at 9212e55 (startup) |
+| resolution of one pair, rms | fast mode, 27 °C | 0.031 | 0.032 | 0.033 | °C | model, an estimate from .noise on the front end's schematic, CI run at 9212e55 (model bench) |
+| model less transistor reading | fast mode, -40, 0, 40, 85 and 125 °C | -0.067 | | -0.011 | °C | model and extracted front end, CI run at 9212e55 (model bench) |
 
 "Extracted front end" means a transistor-level simulation with the front end as drawn and
 extracted (capacitance only), and every other block as a schematic with the estimated wire loads
-of circuit/wires.spice. "CI run" is `bash .ci/run` on a clean clone at commit 3d2a22c, with the
+of circuit/wires.spice. "CI run" is `bash .ci/run` on a clean clone at commit 9212e55, with the
 bench named in parentheses. The mismatch figures come from the 200 samples of `make mismatch`,
 and the CI run's own 30 samples give mean -0.023 °C and σ 0.375 °C. The reading is not trimmed.
 
@@ -113,15 +113,20 @@ front end (line run at 78d82c3), with line_slope = 0.0025288 per °C and line_of
 ## Averaging
 
 Several pairs can be averaged by summing the high times and the periods of 2N consecutive
-periods that start at a rising edge. White noise in the reading then falls as 1/√N. A pair takes
-59 to 92 µs in fast mode and 0.46 to 0.71 ms in slow mode.
+periods that start at a rising edge. A pair takes 59 to 92 µs in fast mode and 0.46 to 0.71 ms
+in slow mode. The model's noise estimate gives 0.032 °C rms for one fast-mode pair at tt and
+27 °C (0.031 to 0.033 °C at 27 °C with each corner's process and supply), more than the specification's stretch figure
+of 0.02 °C. The largest parts are the PTAT amplifier's white noise (0.022 °C), the front end
+(0.014 °C), the mirrors (0.014 °C) and the comparator (0.011 °C). The table assumes white noise,
+which falls as 1/√N. The I_BE amplifier is not chopped, so the 1/f part of its 0.0035 °C in one pair
+does not fall with N.
 
 | pairs averaged | conversion time, fast mode | resolution, rms |
 |---|---|---|
-| 1 | 59 to 92 µs | (model, to come) |
-| 4 | 0.23 to 0.37 ms | (model, to come) |
-| 16 | 0.94 to 1.5 ms | (model, to come) |
-| 64 | 3.8 to 5.9 ms | (model, to come) |
+| 1 | 59 to 92 µs | 0.032 °C |
+| 4 | 0.23 to 0.37 ms | 0.016 °C |
+| 16 | 0.94 to 1.5 ms | 0.008 °C |
+| 64 | 3.8 to 5.9 ms | 0.004 °C |
 
 ## Power-up and change of SPEED
 
@@ -139,3 +144,5 @@ high.
 The front end (npn array, unit sources and rppd resistors) is drawn, common-centroid with
 dummies, and measures 313.5 µm by 227.3 µm (71,275 µm²). The other blocks are not drawn yet, so
 the macro's area is not known.
+
+![drawn front end](frontend.png)

@@ -62,4 +62,5 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **Slow ramps through the comparator stopped on "timestep too small".** The static-threshold ramps of model/timing.py stopped at the comparator edge at 0.1 mV/us (tt, 27 °C), at 0.5 mV/us with the mirrors cell on INT, at 0.5 mV/us at -40 °C, and in the model bench's first run at 0.5 mV/us at 40 °C. With long steps up to the edge, ngspice also flipped the comparator up to 15 mV early. Fix: one pass at 5 mV/us, slow only in a window around each threshold with 200 steps across it, and the timed runs load PHASE and PHASEB with the steering gates' capacitance in place of the mirrors cell. The threshold error of the single pass (about 3 mV) does not reach the model, because the delays are measured from the same levels.
 - **Slow-mode delays lost their edges.** The timed ramps of slow mode (3 mV/us at -40 °C) ran with steps of 1.3 us, longer than the 0.3 to 0.6 us delays, and with a threshold a few mV off, the crossing fell after the PHASE edge that it caused, so the run found no edge after it (budget bench, tt, -40 °C). Fix: at most 20 ns steps in the timed ramps, and the edges are searched between the turns of the ramp, not only after the crossing.
 - **The first model read 0.12 to 0.16 °C high.** Its currents came from the converters with INT held at mid-supply, which match the whole circuit's to seven digits, and it used one capacitance at INT for both phases (model bench, tt, first run). A run of the whole circuit with a sensor at the mirrors' INT port showed why: each copy's own node, behind its steering switch and 50 kohm of rppd, rides on INT only in its own phase and on DUMP in the other, so INT carries 12 fF more in the low phase than in the high one (6.071 against 6.083 pF, tt). That lengthens the low phase by 0.2 % and moves the duty by about -5e-4 (-0.19 °C at 0 °C, tt). Fix: the timing block measures the capacitance at INT in each phase, and the model charges each phase on its own; the model then reads 0.01 to 0.07 °C low at every corner.
+- **The model bench stretched CI to 102.6 minutes.** The sign-off starts runs in the order of the rows, and model_agreement is the last locked row, so the model bench started 46 minutes into the whole-circuit runs and then ran its five fast-mode readings one after another, 27 to 30 minutes per corner with most cores idle (CI run at 9212e55). Fix: the five readings run side by side with the block runs, one single-threaded ngspice run each; the model bench at tt then took 7 minutes of wall time instead of 19, with the same figures.
 - **ngspice numbers its noise plots across analyses.** After two DC sweeps the spectra of the first noise analysis were in noise2, and `setplot noise1` failed. Fix: `setplot previous` right after the analysis, whose current plot is the integrated noise.
