@@ -94,7 +94,9 @@ beside the shared folder so that the lock check ran. It ran `signoff run signoff
 (SIGNOFF PASS) and `signoff run signoff/rieka_duty.toml` at tt, ss_cold and ff_hot (SIGNOFF
 OPEN: spec 24 of 24, faults 4 of 5 with the no_ptat_miller_cap miss in signoff/pending), and
 exited 0 after 102.6 minutes and 524 CPU-minutes (CPU time below). Its circuit is the one of the
-CI run at 3d2a22c, and every figure of the earlier rows came out the same. "Line run" is
+CI run at 3d2a22c, and every figure of the earlier rows came out the same. A second run of
+`bash .ci/run`, on a clean clone of fcdadd2, where the model bench runs its readings side by
+side, exited 0 after 75.7 minutes and 438 CPU-minutes with the same verdicts and figures. "Line run" is
 `make line`. The pending list in signoff/pending holds every row that is not met.
 
 | figure | specification | result | run |
@@ -235,8 +237,9 @@ land. Both are not met and stand in signoff/pending. The sign-off starts the run
 of the rows, so the model bench, whose row comes last among the locked rows, started 46 minutes
 into the whole-circuit runs and then ran its five readings one after another for 27 to 30
 minutes with most cores idle. Since then the model bench runs its five readings side by side
-with its block runs (one ngspice thread each), which leaves its CPU time as it was and shortens
-its wall time to about that of its block runs and one reading. A reading's timepoints (typical
+with its block runs (one ngspice thread each). In the second CI run, at fcdadd2, each corner's
+model bench took 10 minutes, and the whole of `.ci/run` 75.7 minutes and 438 CPU-minutes, with
+no other runs on the machine. A reading's timepoints (typical
 deck at tt) go 20 % to the first 20 us of supply ramp, 22 % to the I_BE loop's slew and the hold
 until READY, and 57 % to the four periods from the first rising edge of OUT, where each edge of
 OUT costs about 900 steps of a few picoseconds through the comparator, toggle and phase
