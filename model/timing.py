@@ -304,15 +304,14 @@ def swap_delays(table, vdd, v_high, v_low, turns):
         crossed = crossings[0]
         # Edges are taken anywhere between the turns, not only after the crossing: in slow mode a
         # threshold error of a few mV is a microsecond of ramp, longer than the delay itself.
-        after = inside
         # PHASEB rises and PHASE falls at the end of a high phase, and the other way round
-        made = only(after(pair.crossings(time, table["v(phaseb)" if rising else "v(phase)"], half, True)),
-                    f"makes after the {name} crossing")
-        broken = only(after(pair.crossings(time, table["v(phase)" if rising else "v(phaseb)"], half, False)),
-                      f"breaks after the {name} crossing")
+        made = only(inside(pair.crossings(time, table["v(phaseb)" if rising else "v(phase)"], half, True)),
+                    f"makes around the {name} crossing")
+        broken = only(inside(pair.crossings(time, table["v(phase)" if rising else "v(phaseb)"], half, False)),
+                      f"breaks around the {name} crossing")
         if broken < made:
             raise Failed(f"the phases open a gap at the {name} threshold instead of overlapping")
-        edge = only(after(pair.crossings(time, table["v(out)"], half, not rising)), f"OUT edges after the {name} crossing")
+        edge = only(inside(pair.crossings(time, table["v(out)"], half, not rising)), f"OUT edges around the {name} crossing")
         found[f"delay_{name}"] = (made + broken) / 2 - crossed
         found[f"out_{name}"] = edge - crossed
     return found
