@@ -18,8 +18,7 @@ FRONT = re.compile(r"(?im)^xfront\s+VDD\s+VSS\s+PG\s+PC\s+EIGHT\s+ONE\s+COPY\s+S
 
 # zero-volt sources in the lines between the front end and its neighbours, positive as the
 # currents flow in the macro
-SENSED_FRONT = """xfront  VDD VSS PG PC EIGHT_F ONE_F COPY_F SA TA SB TB RBE_F frontend
-vsense_eight EIGHT_F EIGHT 0
+SENSED_FRONT = """xfront  VDD VSS PG PC EIGHT ONE_F COPY_F SA TA SB TB RBE_F frontend
 vsense_one ONE_F ONE 0
 vsense_copy COPY_F COPY 0
 vsense_rbe RBE RBE_F 0"""
@@ -55,7 +54,7 @@ BREAK = 40e-9  # CHOP pairs both low
 SETTLED = 2e-6  # averaging window at the end of each phase
 
 SENSED = ["v(xconv.ta)", "v(xconv.tb)", "v(xconv.sa)", "v(xconv.sb)", "v(xconv.rbe)", "v(xconv.vbe)",
-          "i(v.xconv.vsense_one)", "i(v.xconv.vsense_eight)", "i(v.xconv.vsense_copy)",
+          "i(v.xconv.vsense_one)", "i(v.xconv.vsense_copy)",
           "i(v.xconv.vsense_rbe)", "i(eint)"]
 
 
@@ -189,7 +188,6 @@ def converter_state(columns, period):
         "ibe_error": settled["v(xconv.rbe)"] - settled[high],
         "i_ptat": one,
         "copy_ratio": settled["i(v.xconv.vsense_copy)"] / one,
-        "eight_ratio": settled["i(v.xconv.vsense_eight)"] / one,
         "i_be": settled["i(v.xconv.vsense_rbe)"],
         "i1": settled["i(eint)"],
         "i2": -discharge,

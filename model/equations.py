@@ -16,9 +16,9 @@ TERMS = ["mirrors", "copy_capacitance", "ibe_offset", "ptat_offset", "ptat_resid
 
 def currents(state, mirrors, terms):
     """I1 and I2 of one chopper state, and the charge that its swap puts into INT."""
-    ratios = {**DESIGN, **({name: mirrors[name] for name in ("a1", "b1", "a2", "b2")} if "mirrors" in terms else {})}
+    ratios = dict(DESIGN)
     if "mirrors" in terms:
-        ratios["copy_ratio"] = state["copy_ratio"]
+        ratios.update({name: mirrors[name] for name in ("a1", "b1", "a2", "b2")}, copy_ratio=state["copy_ratio"])
     ptat_error = state["ptat_error"] if "ptat_offset" in terms else 0.0
     ibe_error = state["ibe_error"] if "ibe_offset" in terms else 0.0
 
