@@ -248,15 +248,17 @@ def amplifier_margins(table, start, end, swaps=()):
     return margins
 
 
-def transfer_details(folder, vdd, slope):
-    """PB's settling after the swaps (review case R1), the front end's headroom (case R4) and the
-    amplifiers' folding headroom (case S2), over the transfer bench's three temperatures."""
+def review_details(folder, vdd, slope, temperatures):
+    """PB's settling after the swaps (review cases R1 and S1), the front end's headroom (case R4) and
+    the amplifiers' folding headroom (case S2), over the linearity bench's temperatures; the EIGHT
+    and ONE lines are read at the coldest."""
     settle, excursion, reversals, margin, folding = 0.0, 0.0, 0, math.inf, {}
-    for name in ("-40", "27", "125"):
-        table = load(Path(folder) / f"transfer_{name}.txt")
+    for temperature in temperatures:
+        stem = f"linearity_{temperature:g}"
+        table = load(Path(folder) / f"{stem}.txt")
         for needed in ("v(xdut.pb)", "v(xdut.chop)", "v(vdd)"):
             if needed not in table:
-                raise Unreadable(f"transfer_{name}.txt has no column {needed}")
+                raise Unreadable(f"{stem}.txt has no column {needed}")
         duty, frequency, start, end = pair(table["time"], table["v(out)"], vdd / 2, slope)
         one_settle, one_excursion, one_reversals = swap_settling(table, start, end, vdd / 2)
         settle, excursion = max(settle, one_settle), max(excursion, one_excursion)
@@ -266,7 +268,7 @@ def transfer_details(folder, vdd, slope):
         swaps = np.concatenate([crossings(table["time"], table["v(xdut.chop)"], level, rising) for rising in (True, False)])
         for key, value in amplifier_margins(table, start, end, swaps).items():
             folding[key] = min(folding.get(key, math.inf), value)
-        if name == "-40":
+        if temperature == min(temperatures):
             keep = (table["time"] >= start) & (table["time"] <= end)
             cold = [float(np.mean(table[f"v(xdut.xconv.{line})"][keep])) for line in ("eight", "one")]
     return [("pb_settle_us", settle * 1e6), ("pb_excursion_mv", excursion * 1e3),
@@ -318,20 +320,22 @@ def figures(bench, folder, vdd):
     """The figures of one bench run, as (name, value) pairs."""
     slope, offset, nominal = line()
     if bench == "transfer":
-        runs = [duty_of(folder, f"transfer_{name}", vdd, slope)[:2] for name in ("-40", "27", "125")]
-        (cold, cold_hz), (room, room_hz), (hot, hot_hz) = runs
-        # f = M(1-M)(I1+I2)/(C dV), so f/(M(1-M)) follows the total current I1+I2
-        total = [frequency / (duty * (1 - duty)) for duty, frequency in runs]
-        return [("duty_cold", cold), ("duty_room", room), ("duty_hot", hot), ("span", hot - cold),
-                ("supply_ua", supply_of(folder, "transfer_27", vdd, slope) * 1e6),
-                ("khz_cold", cold_hz / 1e3), ("khz_room", room_hz / 1e3), ("khz_hot", hot_hz / 1e3),
-                ("total_change_pct", (max(total) - min(total)) / total[1] * 100)] + transfer_details(folder, vdd, slope)
+        room, room_hz = duty_of(folder, "transfer_27", vdd, slope)[:2]
+        return [("duty_room", room), ("supply_ua", supply_of(folder, "transfer_27", vdd, slope) * 1e6),
+                ("khz_room", room_hz / 1e3)]
     if bench == "linearity":
         temperatures = LINEARITY_TEMPERATURES
-        duties = [duty_of(folder, f"linearity_{temp:g}", vdd, slope)[0] for temp in temperatures]
+        runs = [duty_of(folder, f"linearity_{temp:g}", vdd, slope)[:2] for temp in temperatures]
+        duties = [duty for duty, frequency in runs]
         fitted_slope, fitted_offset, deviation = fit(temperatures, duties)
         named = [(f"duty_{name_of(temp)}", duty) for temp, duty in zip(temperatures, duties)]
-        return named + [("deviation_c", deviation), ("slope", fitted_slope), ("offset", fitted_offset)]
+        named += [(f"khz_{name_of(temp)}", frequency / 1e3) for temp, (duty, frequency) in zip(temperatures, runs)]
+        # f = M(1-M)(I1+I2)/(C dV), so f/(M(1-M)) follows the total current I1+I2 (review case R6)
+        total = [frequency / (duty * (1 - duty)) for duty, frequency in runs]
+        return named + [("deviation_c", deviation), ("span", duties[-1] - duties[0]),
+                        ("slope", fitted_slope), ("offset", fitted_offset),
+                        ("total_change_pct", (max(total) - min(total)) / np.mean(total) * 100)] + review_details(
+                            folder, vdd, slope, temperatures)
     if bench == "speed":
         fast, fast_hz = duty_of(folder, "speed_fast", vdd, slope)[:2]
         slow, slow_hz = duty_of(folder, "speed_slow", vdd, slope)[:2]
