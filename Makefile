@@ -33,7 +33,7 @@ build/netlist/%.spice: cells/%.sch
 
 # LAYOUT
 # Magic leaves EXTBlock out of its rppd, so extblock.py adds it to the GDS.
-layout: build/layout/frontend.gds
+layout: build/layout/frontend.gds build/layout/frontend.sim.spice
 
 build/layout/frontend.gds: layout/frontend.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -41,6 +41,12 @@ build/layout/frontend.gds: layout/frontend.tcl layout/extblock.py
 	  || { tail -20 build/layout/frontend.log; exit 1; }
 	@grep -q '^FEEDBACK 0' build/layout/frontend.log || { grep -A5 '^FEEDBACK' build/layout/frontend.log; exit 1; }
 	$(KPYTHON) layout/extblock.py build/layout/frontend.magic.gds $@
+
+# The rows simulate this netlist: signoff's extraction less the dummy npns with every pin on VSS,
+# which stop ngspice's operating point and carry no current; LVS still sees them in the layout.
+build/layout/frontend.sim.spice: build/layout/frontend.gds build/netlist/frontend.spice layout/simnet.py layout/extract.toml
+	signoff extract layout/extract.toml frontend
+	$(PYTHON) layout/simnet.py build/extracted/frontend.spice $@
 
 picture: doc/frontend.png
 
