@@ -5,6 +5,7 @@ rieka-duty linearity, fast mode at seven temperatures
 * it holds after each reset of the control section.
 .option trtol=1
 .include bench/pins.inc
+.include bench/start.inc
 
 .control
 * one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
@@ -31,13 +32,16 @@ set measured = ( $measured @n.xdut.xconv.xvbe.xmm1.nsg13_hv_nmos[vds] @n.xdut.xc
 set measured = ( $measured @n.xdut.xconv.xvbe.xmm2.nsg13_hv_nmos[vds] @n.xdut.xconv.xvbe.xmm2.nsg13_hv_nmos[vdss] )
 set measured = ( $measured @n.xdut.xconv.xvbe.xmnc1.nsg13_hv_nmos[vds] @n.xdut.xconv.xvbe.xmnc1.nsg13_hv_nmos[vdss] )
 set measured = ( $measured @n.xdut.xconv.xvbe.xmnc2.nsg13_hv_nmos[vds] @n.xdut.xconv.xvbe.xmnc2.nsg13_hv_nmos[vdss] )
-save $measured v(enough)
-stop when v(enough) > 0.5
+save $measured
+set tstop = 1m
 foreach celsius -40 -12.5 15 42.5 70 97.5 125
   option temp=$celsius
-  tran 0.1u 1m
-  rusage all
-  wrdata linearity_{$celsius}.txt $measured
+  .include bench/started.inc
+  if started = 1
+    resume
+    rusage all
+    wrdata linearity_{$celsius}.txt $measured
+  end
 end
 .endc
 .end

@@ -1,10 +1,12 @@
 * SUPPLY AND PINS
 * The supply comes through 1 ohm and SPEED through 1 kohm; OUT drives 1 pF. A deck sets its own
-* values of these parameters after the include.
-.param supply={vdd} ramp=20u speedlevel={vdd} switchtime=1 speedafter={speedlevel}
-vsup vsrc 0 pwl(0 0 {ramp} {supply})
+* values of these parameters after the include. With ramp=0 the supply stands from the start, for
+* the decks that begin at an operating point (bench/start.inc); a ramp starts both pins from 0 V.
+.param supply={vdd} ramp=0 speedlevel={vdd} switchtime=1 speedafter={speedlevel}
+vsup vsrc 0 pwl(0 {ramp > 0 ? 0 : supply} {max(ramp, 1n)} {supply})
 rsup vsrc vdd 1
-vspeed mode 0 pwl(0 0 {ramp} {speedlevel} {switchtime} {speedlevel} {switchtime + 5n} {speedafter})
+vspeed mode 0 pwl(0 {ramp > 0 ? 0 : speedlevel} {max(ramp, 1n)} {speedlevel} {switchtime} {speedlevel}
++ {switchtime + 5n} {speedafter})
 rspeed mode speed 1k
 xdut vdd 0 speed out rieka_duty
 cout out 0 1p
@@ -34,6 +36,6 @@ aanalog [bit1 bit2 bit3 bit4 bit5 bit6 bit7 bit8 bit9 bit10 bit11 bit12]
 + [rise1 rise2 rise3 rise4 rise5 rise6 rise7 rise8 rise9 rise10 rise11 rise12] levels
 .model levels dac_bridge(out_low=0 out_high=1)
 
-* A reading ends at the rising edge that closes two pairs in a row after the first rising edge of
-* OUT, which comes once the converter loops have settled (OUT is held low until then).
-aend [bit5] [enough] levels
+* A reading ends at the fourth rising edge of OUT, which closes two overlapping pairs, from the first
+* and the second rising edge.
+aend [bit4] [enough] levels

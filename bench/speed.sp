@@ -5,22 +5,35 @@ rieka-duty speeds, fast then slow mode
 * it holds after each reset of the control section.
 .option trtol=1
 .include bench/pins.inc
+.include bench/start.inc
 
 .control
 * one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vsup) v(enough)
-stop when v(enough) > 0.5
-tran 0.1u 1m
-rusage all
-wrdata speed_fast.txt v(out) i(vsup)
+save v(out) i(vsup)
+set tstop = 1m
+.include bench/started.inc
+if started = 1
+  resume
+  rusage all
+  wrdata speed_fast.txt v(out) i(vsup)
+end
 alterparam speedlevel=0
 reset
-stop when v(enough) > 0.5
-tran 0.1u 4m
-rusage all
-wrdata speed_slow.txt v(out) i(vsup)
+* The slow ramps cross the comparator's thresholds eight times slower, and the charge tolerance of
+* fast mode there stops the run in the npn13G2 at the first decision. Steps of up to 0.4 us on
+* the ramps move the pair by under 1e-4 C.
+option chgtol=1e-15
+save v(out) i(vsup)
+set tstop = 4m
+set tstep = 0.4u
+.include bench/started.inc
+if started = 1
+  resume
+  rusage all
+  wrdata speed_slow.txt v(out) i(vsup)
+end
 .endc
 .end

@@ -5,6 +5,7 @@ rieka-duty change from fast to slow mode in a low phase
 * it holds after each reset of the control section.
 .option trtol=1
 .include bench/pins.inc
+.include bench/start.inc
 .param speedafter=0
 
 .control
@@ -12,19 +13,30 @@ rieka-duty change from fast to slow mode in a low phase
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(speed) v(half) v(rise6) v(rise11)
-* Fast mode until the oscillator has settled; SPEED then falls 10 us after the falling edge of OUT
-* ahead of its sixth rising edge, in the low phase with INT near 1.6 V (low phase about 18 us at 27 C)
-stop when v(rise6) > 0.5
-tran 0.1u 1m
-meas tran lastfall when v(out)=v(half) fall=last
-let change = lastfall + 10e-6
-alterparam switchtime = $&change
-reset
+save v(out) v(speed) v(half)
+* Fast mode through two pairs; SPEED then falls 10 us after the falling edge of OUT ahead of its
+* fourth rising edge, in the low phase with INT near 1.6 V (low phase about 18 us at 27 C)
+set tstop = 1m
+.include bench/started.inc
+if started = 1
+  resume
+  meas tran lastfall when v(out)=v(half) fall=last
+  let change = lastfall + 10e-6
+  alterparam switchtime = $&change
+  reset
+
 * six rising edges of OUT after the change, in slow mode (about 0.26 ms a period)
-stop when v(rise11) > 0.5
-tran 0.1u 4m
-rusage all
-wrdata speedchange.txt v(out) v(speed)
+  save v(out) v(speed) v(half)
+  set tstop = 4m
+  set tstep = 0.4u
+  option chgtol=1e-15
+  set last = rise9
+  .include bench/started.inc
+  if started = 1
+    resume
+    rusage all
+    wrdata speedchange.txt v(out) v(speed)
+  end
+end
 .endc
 .end

@@ -17,16 +17,16 @@ set wr_vecnames
 * bias reference's resistor top and both sides of the PTAT core (review, start-up)
 set measured = ( v(out) v(vdd) v(xdut.xconv.xbias.rs) )
 set measured = ( $measured v(xdut.xconv.sa) v(xdut.xconv.ta) v(xdut.xconv.sb) v(xdut.xconv.tb) )
-save $measured v(enough)
+save $measured v(rise5)
 
 * Each run holds five rising edges of OUT: the first pair and a settled pair two edges later
-stop when v(enough) > 0.5
+stop when v(rise5) > 0.5
 tran 0.1u 1m
 rusage all
 wrdata startup_fast.txt $measured
 alterparam speedlevel=0
 reset
-stop when v(enough) > 0.5
+stop when v(rise5) > 0.5
 tran 0.1u 4m
 rusage all
 wrdata startup_slow.txt $measured

@@ -5,6 +5,7 @@ rieka-duty supply change, fast mode at 3.0 and 3.6 V
 * it holds after each reset of the control section.
 .option trtol=1
 .include bench/pins.inc
+.include bench/start.inc
 .param supply=3.0
 
 .control
@@ -12,16 +13,22 @@ rieka-duty supply change, fast mode at 3.0 and 3.6 V
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vsup) v(enough)
-stop when v(enough) > 0.5
-tran 0.1u 1m
-rusage all
-wrdata supply_3v0.txt v(out) i(vsup)
+save v(out) i(vsup)
+set tstop = 1m
+.include bench/started.inc
+if started = 1
+  resume
+  rusage all
+  wrdata supply_3v0.txt v(out) i(vsup)
+end
 alterparam supply=3.6
 reset
-stop when v(enough) > 0.5
-tran 0.1u 1m
-rusage all
-wrdata supply_3v6.txt v(out) i(vsup)
+save v(out) i(vsup)
+.include bench/started.inc
+if started = 1
+  resume
+  rusage all
+  wrdata supply_3v6.txt v(out) i(vsup)
+end
 .endc
 .end

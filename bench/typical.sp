@@ -5,16 +5,20 @@ rieka-duty one reading, fast mode
 * it holds after each reset of the control section.
 .option trtol=1
 .include bench/pins.inc
+.include bench/start.inc
 
 .control
 * one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) i(vsup) v(enough)
-stop when v(enough) > 0.5
-tran 0.1u 1m
-rusage all
-wrdata typical.txt v(out) i(vsup)
+save v(out) i(vsup)
+set tstop = 1m
+.include bench/started.inc
+if started = 1
+  resume
+  rusage all
+  wrdata typical.txt v(out) i(vsup)
+end
 .endc
 .end

@@ -3,6 +3,7 @@
 import json
 import math
 import os
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -55,7 +56,7 @@ def reading_deck(head, cells, temperature):
     """The typical deck at `temperature`, with the models, cells and top level in line."""
     text = (ROOT / "bench" / "typical.sp").read_text()
     text = text.replace(".include circuit/rieka_duty.spice", top_level())
-    text = text.replace(".include bench/pins.inc", f".include {ROOT / 'bench' / 'pins.inc'}")
+    text = re.sub(r"(?m)^\.include bench/(\S+)", lambda found: f".include {ROOT / 'bench' / found.group(1)}", text)
     if ".include circuit" in text or ".include bench" in text:
         raise Failed("the typical deck includes a file that the model bench does not place")
     title, body = text.split("\n", 1)

@@ -56,9 +56,10 @@ def test_an_unsettled_run_fails_either_way():
         assert pair.pair(time, out, 1.65, SLOPE * 2.1)[0] == pytest.approx(duties[-3:-1].mean(), abs=1e-6)
 
 
-def test_the_settling_check_compares_the_last_two_separate_pairs():
-    # a false first period, then settled ones: five rising edges after it are needed
-    highs, lows = [2e-6] + [12e-6] * 4, [100e-6] + [18e-6] * 4
+def test_the_settling_check_compares_the_last_two_overlapping_pairs():
+    # a false first period, then settled ones: the pair from the first rising edge holds it, so
+    # four rising edges after it are needed
+    highs, lows = [2e-6] + [12e-6] * 3, [100e-6] + [18e-6] * 3
     time, out = square(highs, lows)
     with pytest.raises(pair.Unreadable, match="not settled"):
         pair.pair(time, out, 1.65, SLOPE)

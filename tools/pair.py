@@ -11,8 +11,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 LINE = ROOT / "circuit" / "reading.inc"
 
-# two pairs in a row must read the same to this, in C, or the run ended before OUT settled
-SETTLED_C = 0.01
+# the pairs from two consecutive rising edges overlap by one period and must read the same to
+# this, in C, or the run ended before OUT settled
+SETTLED_C = 0.005
 
 # the seven temperatures of the linearity deck and of the reading line
 LINEARITY_TEMPERATURES = [-40, -12.5, 15, 42.5, 70, 97.5, 125]
@@ -66,12 +67,13 @@ def pairs(time, out, level):
 
 
 def pair(time, out, level, slope):
-    """The last pair of OUT, once the pair just before it, over the two periods ahead, reads the same
-    to SETTLED_C at `slope` (duty per C). Returns (duty, frequency in Hz, start, end)."""
+    """The last pair of OUT, once the pair from the rising edge before it, which overlaps it by one
+    period, reads the same to SETTLED_C at `slope` (duty per C). Returns (duty, frequency in Hz,
+    start, end)."""
     found = pairs(time, out, level)
-    if len(found) < 3:
-        raise Unreadable(f"two pairs in a row need 5 rising edges of OUT, and the run holds {len(found)} pairs")
-    last, before = found[-1], found[-3]
+    if len(found) < 2:
+        raise Unreadable(f"two overlapping pairs need 4 rising edges of OUT, and the run holds {len(found)} pairs")
+    last, before = found[-1], found[-2]
     if abs(last[0] - before[0]) > SETTLED_C * abs(slope):
         raise Unreadable(f"the last two pairs differ by {(last[0] - before[0]) / slope:.3g} C, so OUT had not settled")
     return last
