@@ -26,10 +26,10 @@ def test_linearity_points_in_temperature_order():
     assert commits == {"testcase"}
 
 
-def test_transfer_frequencies_keep_cold_room_hot():
-    temperatures, frequencies, _ = datasheet.transfer_frequencies(datasheet.read_figures(FIGURES), FIGURES, "ff_hot")
-    assert temperatures == [-40, 27, 125]
-    assert frequencies == pytest.approx([24.99, 31.71, 27.93])
+def test_linearity_frequencies_in_temperature_order():
+    temperatures, frequencies, _ = datasheet.linearity_frequencies(datasheet.read_figures(FIGURES), FIGURES, "ff_hot")
+    assert temperatures == [-40, -12.5, 15, 42.5, 70, 97.5, 125]
+    assert frequencies[0] == pytest.approx(24.99) and frequencies[-1] == pytest.approx(27.93)
 
 
 def test_speed_frequencies_sorted_by_temperature():

@@ -13,7 +13,6 @@ from pair import LINEARITY_TEMPERATURES, name_of  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SUPPLY_TEMPERATURES = [-40, 0, 40, 85, 125]
-TRANSFER_TEMPERATURES = {"cold": -40, "room": 27, "hot": 125}
 
 MODEL_COLUMNS = ["corner", "speed", "temp_c", "duty", "reading_c", "deviation_c", "frequency_khz", "commit"]
 FIGURE_COLUMNS = ["bench", "where", "name", "value", "commit"]
@@ -121,10 +120,9 @@ def linearity_points(figures, path, corner):
     return np.array(LINEARITY_TEMPERATURES, float), np.array([value for value, _ in found]), {made for _, made in found}
 
 
-def transfer_frequencies(figures, path, corner):
-    """Fast-mode frequency of the transfer bench at -40, 27 and 125 C, in kHz."""
-    found = [(temp, *figure(figures, path, "transfer", corner, f"khz_{name}"))
-             for name, temp in TRANSFER_TEMPERATURES.items()]
+def linearity_frequencies(figures, path, corner):
+    """Fast-mode frequency of the linearity bench at its seven temperatures, in kHz."""
+    found = [(temp, *figure(figures, path, "linearity", corner, f"khz_{name_of(temp)}")) for temp in LINEARITY_TEMPERATURES]
     return [temp for temp, _, _ in found], [value for _, value, _ in found], {made for _, _, made in found}
 
 
@@ -239,7 +237,7 @@ def draw_frequency(plt, runs, target):
             axes.axhline(limit, color=COLOURS[speed], linewidth=0.6, linestyle=":",
                          label=f"{speed}, specified range" if limit == limits[0] else None)
     for corner in CORNERS:
-        temperatures, frequencies, made = transfer_frequencies(figures, figures_path, corner)
+        temperatures, frequencies, made = linearity_frequencies(figures, figures_path, corner)
         commits |= made
         axes.plot(temperatures, frequencies, MARKERS[corner], color=COLOURS["fast"], markerfacecolor="none")
         for speed in ("fast", "slow"):
@@ -286,12 +284,12 @@ def draw_supply(plt, runs, target):
     for corner in CORNERS:
         temperatures, currents, made = supply_curve(figures, figures_path, corner)
         model_commits |= made
-        current, made = figure(figures, figures_path, "transfer", corner, "supply_ua")
-        commits.add(made)
         axes.plot(temperatures, currents, MARKERS[corner] + "-", color=COLOURS[corner], linewidth=1,
                   markersize=4, label=f"{corner}, model bench")
-        axes.plot([27], [current], MARKERS[corner], color=COLOURS[corner], markerfacecolor="none",
-                  label=f"{corner}, transfer bench")
+    # the transfer bench runs at tt alone
+    current, made = figure(figures, figures_path, "transfer", "tt", "supply_ua")
+    commits.add(made)
+    axes.plot([27], [current], MARKERS["tt"], color=COLOURS["tt"], markerfacecolor="none", label="tt, transfer bench")
     axes.set_xlabel("temperature (°C)")
     axes.set_ylabel("supply current (uA)")
     axes.legend(fontsize=7, ncol=3, loc="upper left", title="fast mode, each corner's supply", title_fontsize=7)
