@@ -4,14 +4,14 @@
 * solved and released at t = 0: INT inside the thresholds in a high phase, the comparator's
 * threshold select (Y low picks the upper tap), the toggle's master, the OUT hold released and the
 * ready latch set. Newton finds the I_BE loop by itself, but not the PTAT loop, so its gate line
-* and Miller node are held near their typical values too; the loop takes up what is left within
-* a few microseconds after release, ahead of the first rising edge.
+* and its amplifier's second-stage gate are held near their typical values too; the loop takes up
+* what is left within a few microseconds after release, ahead of the first rising edge.
 .ic v(xdut.int)={0.5 * supply}
 .ic v(xdut.xcmp.y)=0
 .ic v(xdut.xtoggle.m1)={supply}
 .ic v(xdut.xphases.en)={supply}
 .ic v(xdut.xready.d)={supply}
-.ic v(xdut.pg)={supply - 0.99} v(xdut.cma)=0.62
+.ic v(xdut.pg)={supply - 0.99} v(xdut.xconv.xptat.y)=0.62
 
 * dV_BE that the PTAT core must show at the operating point, (kT/q) ln 8
 bideal dvbe_ideal 0 v=8.617333e-5 * (temper + 273.15) * ln(8)

@@ -188,6 +188,73 @@ Cases
        settled (R9), so each run ends on its own settle event: five rising edges, two pairs.
      - The settle check of every post-script (tools/pair.py, SETTLED_C) and its unit tests.
 
+   * - R14
+     - major
+     - The PB and PG gate lines did not move with VDD. A 100 mV supply step with 1 us edges
+       (typical deck at tt) moved V_SG of PB by +87 and -95 mV, V(RBE) off V(VBE) by up to
+       +261 and -218 mV for 75 to 80 us, and the pair after the step down read 43.3 C against
+       27.0 C.
+     - See the results below for the amplifier's change. A project row, supply_step, holds the
+       pair from the first rising edge after each step edge within 0.3 C of a settled pair at
+       the same supply, at every corner.
+     - ``supply_step`` bench at every corner; ``stability`` for both loops' margins.
+   * - R15
+     - major
+     - The extracted front end had no DC operating point: its 28 dummy npn13G2 with all four
+       terminals on VSS stop ngspice's Newton, gmin and source stepping, whatever selft is.
+     - The rows simulate the project's own netlist, written by ``make layout`` from ``signoff
+       extract``: the extraction with its capacitance, less those dummies, with selft=0 on the
+       other npns as in the schematic, through the front end's ``extracted`` key. LVS still runs
+       on the layout with its dummies. The noise estimate and the breakdown bench run on it.
+     - Every whole-circuit row; the ``model`` and ``breakdown`` benches.
+   * - R16
+     - minor
+     - Without its Miller capacitor the PTAT loop oscillates through the stability bench's
+       start-up, the held levels are snapshots of the oscillation, and ``.ac`` finds no crossover,
+       so the planted fault no_ptat_miller_cap ended in an error and was a listed miss.
+     - The stability bench holds averaged levels and finds each loop's own DC solution before
+       ``.ac``, so an unstable loop gets a margin too.
+     - ``stability`` bench on a copy patched with tests/faults/no_ptat_miller_cap.patch.
+   * - R17, T3
+     - major
+     - ``.ci/run`` took 150.5 minutes and 843 CPU-minutes on the review's machine, past the 120
+       minutes after which a run does not land. A fast-mode reading cost 284 s of CPU there, and
+       each OUT edge about 900 timepoints.
+     - The transfer bench runs at tt alone; every bench but startup starts from an operating
+       point (T1); a reading holds three periods from the first rising edge; the fast-mode
+       decks run with the default charge tolerance, which brings an OUT edge to 400 to 560
+       steps, and with steps of up to 0.3 us on the ramps (0.4 us in slow mode). The levers
+       tried are in doc/failures.md.
+     - The README's CPU table from the CI run.
+   * - T1
+     - major
+     - A relaxation oscillator has no DC solution with its comparator at a logic level, so a
+       start from nodesets lands on the balance point with every latch half open.
+     - bench/start.inc holds INT, the comparator's threshold select, the toggle's master, the
+       OUT hold and the ready latch with ``.ic``, and the PTAT loop's gate line and its
+       amplifier's second-stage gate near their typical values, since Newton finds the I_BE loop but not the PTAT loop.
+       bench/started.inc pauses the transient at its first point, checks the latches at logic
+       levels and the npns' dV_BE above 0.9 (kT/q) ln 8, and runs nothing more if they fail.
+     - Every bench that starts from an operating point.
+   * - T2
+     - major
+     - Where a supply step lands against OUT decides what the judged pair sees.
+     - Each step is timed from OUT, its edge ending about 0.5 us before the rising edge
+       predicted from the last period, and the first pair is counted from after the edge.
+     - ``supply_step`` at every corner.
+   * - T4
+     - minor
+     - A step up at ff_hot reaches 3.7 V, outside the specified range.
+     - The first step goes toward the inside of 3.0 to 3.6 V.
+     - ``supply_step`` bench.
+   * - T5
+     - minor
+     - With transfer at tt only, PB's settling after a swap, R6's total change and the headroom
+       of R4 and S2 would run at tt alone, and function_corners needs ``span``.
+     - The linearity bench prints span, its frequencies, total_change_pct and those figures
+       at its seven temperatures, at every corner.
+     - ``linearity`` bench at every corner.
+
 Results
 -------
 

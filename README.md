@@ -193,13 +193,15 @@ match, and a capacitance-only extraction with 2356 fF of wiring capacitance. The
 tests/faults/npn_on_side_b.patch lifts one side-A npn to the TB line, and LVS refuses it (15
 emitters against 16 on side A).
 
-The rows are judged on signoff's own extraction. That netlist writes each npn13G2 with its nx
-only, so the kit's default self-heating (selft=1) is back, and it keeps the 28 dummy npns. Both
-had stopped the schematic's operating point before (doc/failures.md), so this was tried before
-the array was drawn, on a schematic copy with both changes, and again on the extraction: the
-operating point is found at tt, ss_cold and ff_hot at 27 °C and at ss_cold at -40 °C. At 27 °C
-ngspice reports once that the thermal limiter received NaN and then finishes by dynamic gmin
-stepping. The tt duty is 0.4359, against 0.4360 on the schematic.
+The rows are judged on the project's own netlist of the front end, build/layout/frontend.sim.spice,
+which both configurations name through the front end's `extracted` key. `make layout` writes it
+from `signoff extract` through layout/simnet.py. It is Magic's extraction with all of its
+capacitance, less the 28 dummy npn13G2 whose four terminals are all on VSS, and with selft=0 on
+the other 32 npns as in the schematic. The dummies carry no current, and while they were in the
+netlist no DC operating point of the front end could be found (doc/failures.md). LVS still runs on
+the layout with its dummies. The extraction step reads layout/extract.toml, which names the front
+end's views alone, because `signoff extract` on a configuration wants the `extracted` netlist to
+exist already.
 
 ![drawn front end](doc/frontend.png)
 
