@@ -136,10 +136,10 @@ def model(folder, head, cells, vdd):
     figures("agreement_c", worst)
 
     # ngspice has no periodic noise analysis and its devices are silent in transient, so the
-    # resolution is an estimate from .noise in each phase, on the front end's schematic.
+    # resolution is an estimate from .noise in each phase.
     room = equations.interpolate(points, NOISE_AT)
     fast = room["timing"]["fast"]
-    estimate = noise.estimate(folder, head, blocks.schematic_front(cells), NOISE_AT, fast["capacitance"],
+    estimate = noise.estimate(folder, head, cells, NOISE_AT, fast["capacitance"],
                               fast["v_high"] - fast["v_low"], line[0])
     for name, value in estimate.items():
         figures(name if name == "resolution_c" else f"noise_{name}", value)

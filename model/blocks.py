@@ -12,8 +12,6 @@ import breakdown  # noqa: E402
 import pair  # noqa: E402
 from breakdown import Failed  # noqa: E402
 
-ROOT = Path(__file__).resolve().parent.parent
-
 FRONT = re.compile(r"(?im)^xfront\s+VDD\s+VSS\s+PG\s+PC\s+EIGHT\s+ONE\s+COPY\s+SA\s+TA\s+SB\s+TB\s+RBE\s+frontend\s*$")
 
 # zero-volt sources in the lines between the front end and its neighbours, positive as the
@@ -296,21 +294,3 @@ def read_mirrors(text):
     if not all(math.isfinite(value) and value > 0 for value in ratios.values()):
         raise Failed("a mirror ratio is not a positive number")
     return ratios
-
-
-# NOISE
-# Every DC operating point of the extracted front end fails: its 28 VSS-tied dummy npns and the
-# kit's self-heating network stop Newton, gmin and source stepping alike. The noise estimate,
-# which needs one, runs on the front end's schematic.
-SUBCKT = r"(?ims)^\.subckt\s+frontend\s.*?^\.ends\b[^\n]*"
-
-
-def schematic_front(cells):
-    schematic = re.search(SUBCKT, (ROOT / "build" / "netlist" / "frontend.spice").read_text()) \
-        if (ROOT / "build" / "netlist" / "frontend.spice").is_file() else None
-    if not schematic:
-        raise Failed("build/netlist/frontend.spice holds no front end; run make netlist")
-    text, count = re.subn(SUBCKT, lambda _: schematic[0], cells, count=1)
-    if count != 1:
-        raise Failed("the netlist holds no front end")
-    return text
