@@ -163,3 +163,15 @@ def test_spread_of_known_errors():
     assert sigma == pytest.approx(np.std([-1.0, 0.0, 1.0, 2.0], ddof=1))
     with pytest.raises(breakdown.Failed):
         breakdown.spread([0.3])
+
+
+def test_hold_reads_the_extracted_front_end():
+    extracted = """.subckt frontend VDD VSS PG PC EIGHT ONE COPY SA TA SB TB RBE
+X1 EIGHT PC n1 VDD sg13_hv_pmos ad=3.4p pd=20.68u as=3.4p ps=20.68u w=10u l=2u pre_layout=0
+X3 net_106_5_163_2 SA VSS rppd l=0.1264m w=3u
+X56 TB TB VSS VSS npn13g2 nx=1 selft=0
+C0 PG VSS 2.1419e-16
+.ends"""
+    held = breakdown.hold(extracted, {"pmos", "npn"}).split("\n")
+    assert [line.split()[0] for line in held if "mm_ok=0" in line] == ["X1", "X56"]
+    assert "C0 PG VSS 2.1419e-16" in held

@@ -159,6 +159,13 @@ def test_spectra_and_devices_of_a_raw_file(tmp_path):
     assert list(devices["n.xconv.xr1.nr1"]) == [3e-9, 4e-9]
 
 
+def test_terms_of_extracted_and_schematic_names():
+    assert noise.term_of("q.xconv.xfront.x56.qnpn13g2") == "front_end"
+    assert noise.term_of("n.xconv.xfront.x1.nsg13_hv_pmos") == "front_end"
+    assert noise.term_of("n.xconv.xptat.xm1.nsg13_hv_pmos") == "ptat_amplifier"
+    assert noise.term_of("n.xcomparator.nsg13_hv_pmos") == "rest"
+
+
 def test_missing_or_garbled_spectra_fail(tmp_path):
     path = tmp_path / "a_high.raw"
     with pytest.raises(noise.Failed):
