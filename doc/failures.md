@@ -58,7 +58,7 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 
 ## Model
 
-- **No DC operating point of the extracted front end.** With the extracted netlist (tt, 27 °C), Newton stepping from the start-up nodesets fails, and so do gmin and source stepping, also with selft=0 on every npn and itl1=2000, both with the converters' own amplifiers and with ideal servos in their place. The fallback transient op then lands with the I_BE loop open (2.48 V at RBE against the npn's 0.65 V), and a `dc temp` sweep started from it gives wrong points for the first two temperatures. With the schematic front end the same op converges in 1 s. Fix: the model takes its front end, converter and swap figures from a chopped transient of the converters, which starts from a supply ramp as the whole-circuit runs do (model/blocks.py, 27 s of CPU per temperature), and the noise estimate, which needs an operating point, runs on the front end's schematic; the breakdown bench, which is not in CI, still stops on it.
+- **No DC operating point of the extracted front end.** With signoff's extracted netlist (tt, 27 °C), Newton from the start-up nodesets failed, and so did gmin and source stepping, also with selft=0 on every npn and itl1=2000, both with the converters' own amplifiers and with ideal servos in their place. The fallback transient op landed with the I_BE loop open (2.48 V at RBE against the npn's 0.65 V). The cause was the 28 dummy npn13G2 of the extraction with every terminal on VSS, the same trap that the schematic avoids with spice_ignore. The same op converges at once on the extraction less those dummies, with or without selft=0 on the others, and fails with them in whatever selft is. Fix: `make layout` writes that netlist (layout/simnet.py), with selft=0 on the remaining npns as in the schematic, and both configurations simulate it through the front end's extracted key. The noise estimate and the breakdown bench now run on the extracted front end. From the start-up nodesets the converters' op gives V(RBE) - V(VBE) = -0.19 uV in state a_high, and the resolution estimate at tt is 0.0319 °C rms on either front end (0.031894 against 0.031893 °C on the schematic, with the same timing block at 27 °C). The breakdown bench at tt (30 seeds) gives the same npn, NMOS and amplifier sigmas on both, and 0.231 °C for the sg13_hv PMOS against 0.321 °C on the schematic. The extraction lists the front end's PMOS in another order, so each seed gives them other draws. Over 200 seeds of the PMOS case alone the two agree (0.343 against 0.331 °C). The model keeps its front end, converter and swap figures from the chopped transient of the converters (model/blocks.py), which needs no operating point.
 - **Slow ramps through the comparator stopped on "timestep too small".** The static-threshold ramps of model/timing.py stopped at the comparator edge at 0.1 mV/us (tt, 27 °C), at 0.5 mV/us with the mirrors cell on INT, at 0.5 mV/us at -40 °C, and in the model bench's first run at 0.5 mV/us at 40 °C. With long steps up to the edge, ngspice also flipped the comparator up to 15 mV early. Fix: one pass at 5 mV/us, slow only in a window around each threshold with 200 steps across it, and the timed runs load PHASE and PHASEB with the steering gates' capacitance in place of the mirrors cell. The threshold error of the single pass (about 3 mV) does not reach the model, because the delays are measured from the same levels.
 - **Slow-mode delays lost their edges.** The timed ramps of slow mode (3 mV/us at -40 °C) ran with steps of 1.3 us, longer than the 0.3 to 0.6 us delays, and with a threshold a few mV off, the crossing fell after the PHASE edge that it caused, so the run found no edge after it (budget bench, tt, -40 °C). Fix: at most 20 ns steps in the timed ramps, and the edges are searched between the turns of the ramp, not only after the crossing.
 - **The first model read 0.12 to 0.16 °C high.** Its currents came from the converters with INT held at mid-supply, which match the whole circuit's to seven digits, and it used one capacitance at INT for both phases (model bench, tt, first run). A run of the whole circuit with a sensor at the mirrors' INT port showed why: each copy's own node, behind its steering switch and 50 kohm of rppd, rides on INT only in its own phase and on DUMP in the other, so INT carries 12 fF more in the low phase than in the high one (6.071 against 6.083 pF, tt). That lengthens the low phase by 0.2 % and moves the duty by about -5e-4 (-0.19 °C at 0 °C, tt). Fix: the timing block measures the capacitance at INT in each phase, and the model charges each phase on its own; the model then reads 0.01 to 0.07 °C low at every corner.
