@@ -274,9 +274,10 @@ dV_BE is taken at each temperature from the front end, never as dV_BE/T from one
 | the comparator, toggle and phases cells on INT, driven through 20 kohm of rppd; the integrator, comparator and mirrors at INT for .ac | thresholds, delays to PHASE and OUT at the real slopes, the capacitance at INT in each phase | model/timing.py |
 | .noise of the converters and mirrors in each of the four states, and of the comparator at its lower threshold | the resolution estimate | model/noise.py |
 
-The converters' operating point cannot be found with the extracted front end (doc/failures.md),
-so the front end figures come from a transient, and the noise estimate, which needs an
-operating point, runs on the front end's schematic. ngspice has no periodic noise analysis and
+The front end figures come from a chopped transient of the converters, and the noise estimate
+runs on the operating point of the converters with the extracted front end (without its VSS-tied
+dummy npns, as in every row). At tt it gives 0.0319 °C rms, as on the schematic to 1e-6 °C
+(timing block at 27 °C, `signoff sim` of the noise part alone). ngspice has no periodic noise analysis and
 its devices are silent in transient, so the resolution is an estimate from .noise: each device's
 current noise at INT, weighted by the pair's window in each phase, with the PTAT amplifier's 1/f
 noise taken as chopped away, and the comparator's input noise at the lower threshold.
