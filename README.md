@@ -132,9 +132,12 @@ The transfer bench also prints the review's headroom figures. At ss_cold and -40
 ONE lines sit at 0.74 V, and the front end's stack keeps at least 137 mV above V_DSsat. The
 amplifiers' folding sinks keep 75 mV or more and their NMOS cascodes 28 mV or more (ff_hot,
 outside the 40 ns break of each chopper swap). PB is back within 0.1 mV 1.2 to 1.8 us after a
-swap. The breakdown bench (DC, tt, 30 seeds, not in CI) puts the largest shares of the mismatch
-sigma in the sg13_hv PMOS (0.32 °C, nearly all in the front end's unit sources) and the sg13_hv
-NMOS (0.22 °C); each amplifier instance alone gives 0.08 °C (PTAT) and 0.14 °C (I_BE).
+swap. The breakdown bench (DC, tt, 30 seeds, not in CI, `signoff sim` on the extracted front end)
+puts the largest shares of the mismatch sigma in the sg13_hv PMOS (0.231 °C) and the sg13_hv
+NMOS (0.218 °C); each amplifier instance alone gives 0.083 °C (PTAT) and 0.141 °C (I_BE), and all
+together 0.445 °C. On the schematic the PMOS gave 0.321 °C: the extraction lists the front end's
+PMOS in another order, so each seed draws them differently, and over 200 seeds of the PMOS alone
+the two agree (0.343 against 0.331 °C).
 
 The reading line in circuit/reading.inc has a slope of 0.0025288 per °C and puts 27 °C at a duty
 of 0.435856 (line run at commit 78d82c3: tt, 3.3 V, fast mode, with the extracted front end; the
@@ -277,7 +280,7 @@ dV_BE is taken at each temperature from the front end, never as dV_BE/T from one
 The front end figures come from a chopped transient of the converters, and the noise estimate
 runs on the operating point of the converters with the extracted front end (without its VSS-tied
 dummy npns, as in every row). At tt it gives 0.0319 °C rms, as on the schematic to 1e-6 °C
-(timing block at 27 °C, `signoff sim` of the noise part alone). ngspice has no periodic noise analysis and
+(the model bench's noise part alone, run on signoff's header and netlist at tt with one timing block at 27 °C). ngspice has no periodic noise analysis and
 its devices are silent in transient, so the resolution is an estimate from .noise: each device's
 current noise at INT, weighted by the pair's window in each phase, with the PTAT amplifier's 1/f
 noise taken as chopped away, and the comparator's input noise at the lower threshold.
