@@ -22,10 +22,7 @@ if started = 1
 end
 alterparam speedlevel=0
 reset
-* The slow ramps cross the comparator's thresholds eight times slower, and the charge tolerance of
-* fast mode there stops the run in the npn13G2 at the first decision. Steps of up to 0.4 us on
-* the ramps move the pair by under 1e-4 C.
-option chgtol=1e-15
+* Steps of up to 0.4 us on the slow ramps move the pair by under 1e-4 C.
 save v(out) i(vsup)
 set tstop = 4m
 set tstep = 0.4u

@@ -29,7 +29,6 @@ if started = 1
   save v(out) v(speed) v(half)
   set tstop = 4m
   set tstep = 0.4u
-  option chgtol=1e-15
   set last = rise9
   .include bench/started.inc
   if started = 1

@@ -15,10 +15,3 @@
 
 * dV_BE that the PTAT core must show at the operating point, (kT/q) ln 8
 bideal dvbe_ideal 0 v=8.617333e-5 * (temper + 273.15) * ln(8)
-
-* STEP CONTROL
-* The charge tolerance sets the steps of every OUT edge in the logic. A run that starts from this
-* operating point crosses no start-up event, so it takes ngspice's default here: an edge costs
-* about 480 steps against 840 at 1e-15, with the same pairs to 1e-4 C. 1e-13 stops in the
-* npn13G2 at the first chopper swap.
-.option chgtol=1e-14

@@ -221,10 +221,11 @@ Cases
        minutes after which a run does not land. A fast-mode reading cost 284 s of CPU there, and
        each OUT edge about 900 timepoints.
      - The transfer bench runs at tt alone; every bench but startup starts from an operating
-       point (T1); a reading holds three periods from the first rising edge; the fast-mode
-       decks run with the default charge tolerance, which brings an OUT edge to 400 to 560
-       steps, and with steps of up to 0.3 us on the ramps (0.4 us in slow mode). The levers
-       tried are in doc/failures.md.
+       point (T1); a reading holds three periods from the first rising edge; the ramps between
+       edges take steps of up to 0.3 us (0.4 us in slow mode). The default charge tolerance,
+       which brings an OUT edge from 700 to 950 steps down to 400 to 560, stops comparator
+       decisions in slow mode and in mismatch samples, so it is not used. The levers tried are
+       in doc/failures.md.
      - The README's CPU table from the CI run.
    * - T1
      - major
