@@ -30,16 +30,23 @@ ipb 0 pb dc 0 ac 0
 
 * DC HOLD
 * The closed loops have no operating point that ngspice finds from scratch, so the Miller node and
-* the gate line of each loop are held at the values that a start-up transient settles to. The 1 MH
-* inductors are open from 1 kHz up and carry under 1 nA during the start-up.
-lholdpm cma holdpm 1e6
+* the gate line of each loop are held through 1 MH inductors, open from 1 kHz up, at the levels of
+* their own DC solution. The inductors carry under 1 nA during the start-up. Each hold has a
+* conductance in series, 1 kS with RELEASE at 0 V and falling by e per volt, the gate lines' 14 V
+* later than the Miller nodes'.
+lholdpm cma linkpm 1e6
+bholdpm linkpm holdpm i = v(linkpm, holdpm) * 1e3 * exp(-v(release))
 vholdpm holdpm 0 0
-lholdpg pg holdpg 1e6
+lholdpg pg linkpg 1e6
+bholdpg linkpg holdpg i = v(linkpg, holdpg) * 1e3 * exp(-max(v(release) - 14, 0))
 vholdpg holdpg 0 0
-lholdbm cmb holdbm 1e6
+lholdbm cmb linkbm 1e6
+bholdbm linkbm holdbm i = v(linkbm, holdbm) * 1e3 * exp(-v(release))
 vholdbm holdbm 0 0
-lholdbg pb holdbg 1e6
+lholdbg pb linkbg 1e6
+bholdbg linkbg holdbg i = v(linkbg, holdbg) * 1e3 * exp(-max(v(release) - 14, 0))
 vholdbg holdbg 0 0
+vrelease release 0 0
 
 .control
 * one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
@@ -48,9 +55,18 @@ option gshunt=1e-12
 
 * START-UP
 * A truncation tolerance of 1 keeps the npn13G2 out of a stall near zero current at -40 C. The
-* I_BE loop slews for up to 120 us (ff devices with wcs passives), so the start-up runs 200 us.
+* I_BE loop slews for up to 145 us (ff devices with wcs passives at 125 C), so the start-up runs
+* 200 us. Its last 50 us, several periods of a loop that oscillates, give the levels to start
+* from, and the averages of PB over the two halves must agree within 2 mV.
 option trtol=1
 tran 100n 200u 0 100n
+rusage all
+meas tran average_cma avg v(cma) from=150u to=200u
+meas tran average_pg avg v(pg) from=150u to=200u
+meas tran average_cmb avg v(cmb) from=150u to=200u
+meas tran average_pb avg v(pb) from=150u to=200u
+meas tran early_pb avg v(pb) from=150u to=175u
+meas tran late_pb avg v(pb) from=175u to=200u
 set startup = $curplot
 setplot const
 let last = length({$startup}.time) - 1
@@ -58,20 +74,47 @@ let finished = {$startup}.time[last]
 if finished < 199.9e-6
   echo "error: the start-up transient stopped at $&finished s"
 end
-let supply = {$startup}.v(vdd)[last]
-let hold_pm = {$startup}.v(cma)[last]
-let hold_pg = {$startup}.v(pg)[last]
-let hold_bm = {$startup}.v(cmb)[last]
-let hold_bg = {$startup}.v(pb)[last]
-let drift = abs({$startup}.v(pb)[last] - {$startup}.v(pb)[last - 10])
+let drift = abs({$startup}.late_pb - {$startup}.early_pb)
 if drift > 2e-3
   echo "error: the I_BE loop has not settled, gate line drift $&drift V"
 end
+let supply = {$startup}.v(vdd)[last]
+let hold_pm = {$startup}.average_cma
+let hold_pg = {$startup}.average_pg
+let hold_bm = {$startup}.average_cmb
+let hold_bg = {$startup}.average_pb
+
+* RELEASE
+* A loop that oscillates through the start-up averages to a point that is no operating point. With
+* the PTAT Miller capacitor left out, CMA averages 0.14 V against 0.67 V at rest, the output stage
+* is cut off there and the loop gain stays near -100 dB. The holds therefore start from the averages
+* and are released to under 1 pS, the Miller nodes first and the gate lines after them, which keeps
+* the path away from the core's low-current solution (PG near 2.4 V at tt). Since no capacitor takes
+* part at DC, the levels at the end are the loops' DC solution whether or not a loop is stable, and
+* a settled loop moves by tens of microvolts.
+* The circuit is reset first, because an operating point taken straight after the start-up lands
+* on another solution with about 5 uA in the PG hold, and reset drops the control section's options.
+reset
+option gshunt=1e-12
 alter @vdd[pwl] = [ 0 $&supply 1 $&supply ]
 alter vholdpm dc = $&hold_pm
 alter vholdpg dc = $&hold_pg
 alter vholdbm dc = $&hold_bm
 alter vholdbg dc = $&hold_bg
+dc vrelease 12 50 0.5
+set release = $curplot
+setplot const
+let last = length({$release}.v(pg)) - 1
+let hold_pm = {$release}.v(cma)[last]
+let hold_pg = {$release}.v(pg)[last]
+let hold_bm = {$release}.v(cmb)[last]
+let hold_bg = {$release}.v(pb)[last]
+echo "held at CMA $&hold_pm V, PG $&hold_pg V, CMB $&hold_bm V, PB $&hold_bg V"
+alter vholdpm dc = $&hold_pm
+alter vholdpg dc = $&hold_pg
+alter vholdbm dc = $&hold_bm
+alter vholdbg dc = $&hold_bg
+alter vrelease dc = 0
 
 * LOOP GAIN IN EACH CHOPPER STATE
 let state = 1
