@@ -212,8 +212,9 @@ Cases
      - Without its Miller capacitor the PTAT loop oscillates through the stability bench's
        start-up, the held levels are snapshots of the oscillation, and ``.ac`` finds no crossover,
        so the planted fault no_ptat_miller_cap ended in an error and was a listed miss.
-     - The stability bench holds averaged levels and finds each loop's own DC solution before
-       ``.ac``, so an unstable loop gets a margin too.
+     - The stability bench starts its holds from levels averaged over the last 50 us of the
+       start-up and releases them in a DC sweep, the Miller nodes first, to the loops' own DC
+       solution, which no capacitor sets, so an unstable loop gets a margin too.
      - ``stability`` bench on a copy patched with tests/faults/no_ptat_miller_cap.patch.
    * - R17, T3
      - major

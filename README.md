@@ -169,7 +169,7 @@ Each fault is a patch in tests/faults/ that the sign-off applies to a copy. In t
 | ptat_sink_unit_width | one unit of the 3 I_PTAT/16 sink copy entered 4 um wide instead of 5 um | mirror_ratios on the model's mirror block, 7.08 to 7.09 % at every corner |
 | chop_tap | CHOP taken from the undelayed tap | logic, 4 gap errors at every corner |
 | npn_on_side_b | one side-A npn lifted to the TB line in the layout script | LVS of signoff/frontend.toml |
-| no_ptat_miller_cap | the PTAT Miller capacitor left out | not caught: the loop oscillates and every stability run ends in an error, which does not count as a catch; a listed miss in signoff/pending |
+| no_ptat_miller_cap | the PTAT Miller capacitor left out | stability_ptat, -79.4 to -91.8° at the six points: the bench measures each loop at its own DC solution, which an oscillating loop shares with a stable one |
 
 ### Drawn front end
 

@@ -41,7 +41,7 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **Transients stopped with "timestep too small" at start-up and at comparator decisions.** The kit's MOS and npn models failed to converge on any step that landed across a fast event once the step was longer than about 50 ns (seen at -40 °C at 15 to 70 us into start-up, and at the first comparator decisions). Tried without success: trap integration, maxord=2, gmin, npn self-heating off. Fix: every whole-circuit transient is run with at most 50 ns steps, with rshunt=1e12 and itl4=100 in the options. This makes a fast-mode reading cost about 100 s of CPU at tt.
 - **Slow-mode transients stopped with "timestep too small".** With 0.1 us steps and trtol=1, every slow-mode run of the speed bench stopped between 10 and 360 us, the startup bench's slow runs stopped at five of six points, and the 3.6 V supply run stopped 9 to 15 us into start-up at -40 °C (first CI run). Cause: in the bench, not the circuit. Each of these was the second transient of its deck, after `alterparam` and `reset`, and `reset` reloads the circuit with the deck's own options only, so the `option trtol=1` of the control section was lost; the same start-up with the default truncation tolerance stops at the same place in a first run. Fix: first every deck set trtol=1 again after `reset`; now each whole-circuit deck carries it as a deck option (`.option trtol=1`), which `reset` keeps, and a second run of a deck at -40 °C goes through with it. Every slow-mode and supply run then goes through: at tt and -40 °C the speed bench gives 23.8 kHz, 3.07 kHz and 0.050 °C between the speeds, and the supply bench 0.015 °C (CI run at the commit "Set trtol again after each reset in the benches, ...").
 - **The linearity deck ran over the 30-minute limit of a run.** Seven fast-mode readings in one deck took more than 30 minutes with eight runs sharing the cores, so the sign-off stopped it after six temperatures. Fix: minutes = 90 for that bench.
-- **Both first planted faults crashed instead of failing a figure.** With the Miller capacitor of the PTAT amplifier left out, the loop oscillates through the stability bench's settling transient, which then reports that the I_BE loop has not settled (4 of 6 runs). With CHOP taken from the undelayed tap, the logic run at tt stops with "timestep too small". Both stay in as listed misses; two more faults were added that keep the runs alive: a Miller capacitor entered at half its width (20 to 35 degrees at the six points), and swapped clock phases in the toggle flip-flop.
+- **Both first planted faults crashed instead of failing a figure.** With the Miller capacitor of the PTAT amplifier left out, the loop oscillates through the stability bench's settling transient, which then reports that the I_BE loop has not settled (4 of 6 runs). With CHOP taken from the undelayed tap, the logic run at tt stops with "timestep too small". Both stayed in as listed misses, and two more faults were added that keep the runs alive: a Miller capacitor entered at half its width (20 to 35 degrees at the six points), and swapped clock phases in the toggle flip-flop. Both first faults are caught now: chop_tap by the logic bench (4 gap errors at every corner in the CI run at 9212e55), and no_ptat_miller_cap by the stability bench, since its holds are released to the loops' DC solution (below).
 - **The planted fault without the PTAT Miller capacitor still ended in an error once the holds were averaged.** Without the capacitor the PTAT loop relaxes through the stability bench's start-up at about 150 kHz, with PG between 1.23 and 2.66 V and CMA between 0.015 and 0.92 V (tt, -40 °C). Averaged over the last 50 us, CMA comes to 0.14 V against 0.67 V at rest, where the output stage is cut off, so both loop gains held there stayed below -60 dB and neither crossed 0 dB. Fix: the bench starts from the averages and releases the holds in a DC sweep to under 1 pS, the Miller nodes first and the gate lines after them, and measures both loops at the DC solution that the sweep ends on. No capacitor takes part at DC, so the faulty copy lands on the healthy circuit's levels to within 10 uV and its PTAT loop crosses at 1.0 to 1.4 MHz with -79.4 to -91.8° (tt, ss_cold and ff_hot at -40 and 125 °C), while the healthy margins move by under 0.002°. Two traps were met on the way. An operating point taken straight after the transient lands on another solution with about 5 uA in the PG hold, so the circuit is reset before the sweep. A sweep that released all four holds together ended on the core's low-current solution (PG at 2.41 V) in one faulty run.
 - **The speedchange bench never set its switch time.** Its measure of the last falling edge used {vdd/2} inside .control, which ngspice does not evaluate, so the measure failed and alterparam got no value (a unit suffix in the following let was mended to 1e-6). Its first transient, 120 us, also ended before the first falling edge of OUT after start-up (the first edge comes at about 123 us at tt). Fix: the measure compares OUT with a node at half the supply, the first transient runs 200 us, SPEED falls 10 us into the last low phase, and the post-script refuses a run in which OUT was high at the change.
 - **Bench runs read a stale netlist.** `signoff sim` reads build/netlist/ as it stands, and a bias netlist written from a trial schematic (a weaker kick) was still there after the schematic was put back, so the first per-corner runs of the mended benches simulated that trial bias cell. Their figures were dropped; the documented ones come from the CI run, which netlists from source. Fix: `make netlist` before any `signoff sim` run.
