@@ -433,5 +433,38 @@ the bench named.
      - PTAT loop 66.2 to 79.0 degrees and I_BE loop 72.0 to 84.4 degrees in CI run 2 (first
        circuit: 50.8 and 91.5 degrees at worst).
      - CI run 2, stability bench
-
-
+   * - R15
+     - On the front end's own netlist (extraction less the 28 VSS-tied dummy npns) the converters'
+       operating point converges at once: V(RBE) - V(VBE) = -0.19 uV in state a_high (tt, 27 C).
+       The noise estimate at tt is 0.031894 C rms against 0.031893 C on the schematic (PTAT
+       amplifier 0.0222, front end 0.0139, mirrors 0.0136, comparator 0.0114 C), with one timing
+       block at 27 C. The breakdown bench at tt gives sigmas of 0.129 (npn), 0.231 (sg13_hv PMOS),
+       0.218 (NMOS), 0.045 (rppd), 0.083 (PTAT amplifier), 0.141 (I_BE amplifier) and 0.445 C in
+       all. The PMOS figure differs from the schematic's 0.321 C because the extraction lists
+       the PMOS in another order and each seed draws them differently; over 200 seeds of the PMOS
+       alone the two agree (0.343 against 0.331 C).
+     - ``signoff sim signoff/rieka_duty.toml breakdown --corner tt``; the model bench's noise
+       part alone on signoff's header and netlist at tt
+   * - R16
+     - Healthy loops keep their margins to 0.002 degrees: PTAT 66.2 to 79.0 degrees, I_BE 72.0 to
+       84.4 degrees at tt, ss_cold and ff_hot, -40 and 125 C. With the Miller capacitor left out
+       every run ends normally, with the PTAT loop crossing at 1.0 to 1.4 MHz at -79.4 to -91.8
+       degrees, so stability_ptat catches the fault at all six points. A faulty run costs 242 to
+       361 s against 62 to 104 s for a healthy one (several workers sharing the machine).
+     - ``stability`` at tt, ss_cold and ff_hot, also on a copy patched with
+       tests/faults/no_ptat_miller_cap.patch
+   * - T1
+     - From the operating point the latches stand at logic levels and the npns' dV_BE at 1.012
+       (tt and ss_cold, 27 C) to 1.024 (mismatch samples) of (kT/q) ln 8. Typical deck at 27 C:
+       duty 0.43589 at tt, first rising edge at 26 us, the two overlapping pairs 2e-5 C apart;
+       ss_cold and ff_hot, where the held PG leaves the unit current 26 % low and 17 % high,
+       3.5e-5 and 3.1e-5 C apart. Speed bench at tt: slow less fast 0.065 to 0.124 C; speedchange:
+       second pair -2.4e-5 C; supply at ff_hot: 0.009 and 0.017 C.
+     - ``typical`` at tt, ss_cold and ff_hot; ``speed``, ``speedchange`` and ``transfer`` at tt;
+       ``supply`` at ff_hot
+   * - T5
+     - Linearity bench at ss_cold: span 0.41324, deviation 0.114 C, total change of I1 + I2 0.82 %,
+       PB back within 0.1 mV 1.25 us after a swap (0.54 mV at most, no reversal), EIGHT and ONE
+       at 0.743 and 0.737 V at -40 C, stack margin 137 mV, folding sinks 163 mV and cascodes 31 mV
+       (PTAT) and 165 and 39 mV (I_BE).
+     - ``signoff sim signoff/rieka_duty.toml linearity --corner ss_cold``
