@@ -354,3 +354,88 @@ def test_amplifier_margins_take_the_smaller_device_in_both_orders():
     del table["@n.xdut.xconv.xptat.xmnc2.nsg13_hv_nmos[vdss]"]
     with pytest.raises(KeyError):
         pair.amplifier_margins(table, 0, 1e-5)
+
+
+def stepped_supply(first=3.3, second=3.2, unsettled=False, periods=12):
+    """A supply_step table: four settled periods, a step ending 0.5 us before the fifth rising edge,
+    periods of another settled duty, and a step back ending 0.5 us before the tenth rising edge.
+    V(RBE) - V(VBE) kicks by 2 mV at every rising edge, as at a chopper swap, and bumps by +5 mV
+    after the first edge; VDD - PG bumps by +3 mV after the second."""
+    highs = [12e-6] * 4 + [12.6e-6] + [12.3e-6] * 4 + [11.4e-6, 12e-6, 12e-6]
+    lows = [18e-6] * 4 + [17.7e-6] * 5 + [18e-6] * 3
+    if unsettled:
+        # 0.04 C on the second of the two settled pairs
+        highs[2] = 12.006e-6
+    highs, lows = highs[:periods], lows[:periods]
+    lead = 5e-6
+    rises = lead + np.concatenate(([0.0], np.cumsum(np.add(highs, lows))))
+    first_end, back_end = rises[4] - 0.5e-6, rises[9] - 0.5e-6
+    time, out = square(highs, lows, lead=lead)
+    supply_corners = [(0.0, first), (first_end - 1e-6, first), (first_end, second), (back_end - 1e-6, second),
+                      (back_end, first), (time[-1], first)]
+    rbe_corners = [(0.0, 0.0), (first_end, 0.0), (first_end + 1e-6, 5e-3), (first_end + 2e-6, 0.0), (time[-1], 0.0)]
+    kick_corners = [(0.0, 0.0)] + [(rise + offset, size) for rise in rises[:-1]
+                                   for offset, size in ((0, 0.0), (0.2e-6, 2e-3), (1e-6, 0.0))] + [(time[-1], 0.0)]
+    pg_corners = [(0.0, 0.0), (back_end, 0.0), (back_end + 1e-6, 3e-3), (back_end + 2e-6, 0.0), (time[-1], 0.0)]
+    grid = np.union1d(time, [corner for corners in (supply_corners, rbe_corners, pg_corners, kick_corners) for corner, _ in corners])
+    source = np.interp(grid, *zip(*supply_corners))
+    pin = source - 1e-5
+    table = {"time": grid, "v(out)": np.interp(grid, time, out), "v(vsrc)": source, "v(vdd)": pin,
+             "v(xdut.pg)": pin - 0.99 - np.interp(grid, *zip(*pg_corners)), "v(xdut.pb)": pin - 1.117,
+             "v(xdut.xconv.rbe)": 0.647 + np.interp(grid, *zip(*rbe_corners)) + np.interp(grid, *zip(*kick_corners)),
+             "v(xdut.xconv.vbe)": np.full_like(grid, 0.647)}
+    return table
+
+
+# judged pairs of the known run: (12.6 + 12.3)/60.3 against 0.41, and (11.4 + 12)/59.4 against 0.4
+FIRST_C = (24.9 / 60.3 - 0.41) / SLOPE
+BACK_C = (23.4 / 59.4 - 0.4) / SLOPE
+
+
+def test_step_pairs_of_a_known_run_down_first():
+    steps = pair.step_pairs(stepped_supply(), 3.3, SLOPE)
+    assert steps["down"]["duty"] / SLOPE == pytest.approx(FIRST_C, abs=1e-3)
+    assert steps["up"]["duty"] / SLOPE == pytest.approx(BACK_C, abs=1e-3)
+    assert steps["down"]["supply"] == pytest.approx(3.2 - 1e-5, abs=1e-6)
+    assert steps["up"]["supply"] == pytest.approx(3.3 - 1e-5, abs=1e-6)
+    for way in ("down", "up"):
+        assert steps[way]["lead"] == pytest.approx(0.5e-6, abs=0.11e-6)
+    assert steps["down"]["rbe"] == pytest.approx(5e-3, abs=1e-5)
+    assert steps["down"]["pg"] == pytest.approx(0, abs=1e-6)
+    assert steps["up"]["pg"] == pytest.approx(3e-3, abs=1e-5)
+    assert steps["up"]["rbe"] == pytest.approx(0, abs=1e-6)
+    assert steps["up"]["pb"] == pytest.approx(0, abs=1e-6)
+
+
+def test_step_pairs_name_the_steps_by_direction(tmp_path):
+    steps = pair.step_pairs(stepped_supply(3.0, 3.1), 3.0, SLOPE)
+    assert steps["up"]["duty"] / SLOPE == pytest.approx(FIRST_C, abs=1e-3)
+    assert steps["down"]["duty"] / SLOPE == pytest.approx(BACK_C, abs=1e-3)
+    table = stepped_supply(3.0, 3.1)
+    lines = [" ".join(table)] + [" ".join(f"{table[name][index]:.12e}" for name in table) for index in range(len(table["time"]))]
+    (tmp_path / "supply_step.txt").write_text("\n".join(lines) + "\n")
+    named = dict(pair.figures("supply_step", tmp_path, 3.0))
+    # the step back is the larger, so it is step_c, with its sign, on the reading line's slope
+    line_slope = pair.line()[0]
+    assert named["step_c"] == pytest.approx(BACK_C * SLOPE / line_slope, abs=1e-3)
+    assert named["up_c"] == pytest.approx(FIRST_C * SLOPE / line_slope, abs=1e-3)
+    assert named["up_supply_v"] == pytest.approx(3.1 - 1e-5, abs=1e-6)
+    assert named["up_rbe_mv"] == pytest.approx(5, abs=0.01)
+
+
+def test_step_pairs_refuse_unsettled_pairs():
+    with pytest.raises(pair.Unreadable, match="not settled"):
+        pair.step_pairs(stepped_supply(unsettled=True), 3.3, SLOPE)
+
+
+def test_step_pairs_refuse_a_short_or_incomplete_run():
+    with pytest.raises(pair.Unreadable):
+        pair.step_pairs(stepped_supply(periods=10), 3.3, SLOPE)
+    table = stepped_supply()
+    del table["v(vsrc)"]
+    with pytest.raises(pair.Unreadable, match="v\\(vsrc\\)"):
+        pair.step_pairs(table, 3.3, SLOPE)
+    table = stepped_supply()
+    table["v(vsrc)"] = np.full_like(table["time"], 3.3)
+    with pytest.raises(pair.Unreadable, match="step"):
+        pair.step_pairs(table, 3.3, SLOPE)

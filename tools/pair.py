@@ -314,6 +314,124 @@ def after_change(folder, vdd, stem="speedchange"):
     return [("first_pair", after[0] - after[3]), ("second_pair", after[1] - after[3])]
 
 
+# Two overlapping pairs at one supply must agree to this, in C, before the later one counts as the
+# settled pair of that supply in the supply_step bench.
+STEP_SETTLED_C = 0.005
+
+# An edge of the stepped supply starts and ends where the source is within this share of the step
+# of its level.
+STEP_BAND = 0.01
+
+# The deck ends each edge about 0.5 us before a rising edge of OUT. A judged pair that starts later
+# than this after the edge means that the step missed the worst case it is meant to show.
+STEP_LEAD_MAX = 2e-6
+
+STEP_COLUMNS = ("v(out)", "v(vdd)", "v(vsrc)", "v(xdut.pg)", "v(xdut.pb)", "v(xdut.xconv.rbe)", "v(xdut.xconv.vbe)")
+
+
+def supply_edges(time, source, after):
+    """The edges of a supply that steps once away from its level at `after` and once back, as
+    [(start, end, level before, level after)]."""
+    keep = time >= after
+    if not np.any(keep):
+        raise Unreadable("the run ends before the supply steps")
+    level = float(source[keep][0])
+    away = float(source[keep][np.argmax(np.abs(source[keep] - level))])
+    step = away - level
+    if abs(step) < 0.01:
+        raise Unreadable(f"the supply moves by {step * 1e3:.3g} mV after {after:.4g} s, and a step is 100 mV")
+    middle = level + step / 2
+    found = [crossing for rising in (True, False) for crossing in crossings(time, source, middle, rising)]
+    found = sorted(crossing for crossing in found if crossing > after)
+    if len(found) != 2:
+        raise Unreadable(f"the supply crosses the middle of its step {len(found)} times, not twice")
+    band = STEP_BAND * abs(step)
+    edges = []
+    for crossing, (before, target) in zip(found, ((level, away), (away, level))):
+        near_before = np.nonzero((time <= crossing) & (np.abs(source - before) <= band))[0]
+        near_target = np.nonzero((time >= crossing) & (np.abs(source - target) <= band))[0]
+        if not len(near_before) or not len(near_target):
+            raise Unreadable(f"the supply edge at {crossing:.4g} s does not reach its levels")
+        edges.append((time[near_before[-1]], time[near_target[0]], before, target))
+    return edges
+
+
+def largest_departure(time, value, start, judged, settled):
+    """The largest difference, with its sign, of value from start to the end of the judged pair
+    against value in the settled pair, each period of the one laid on the same period of the other
+    from its rising edge. Pairs are given by their three rising edges. Both pairs start in the same
+    chopper state, so the kick of each swap drops out."""
+    keep = (time >= start) & (time <= judged[2])
+    second = time[keep] >= judged[1]
+    laid = np.where(second, time[keep] - judged[1] + settled[1], time[keep] - judged[0] + settled[0])
+    difference = value[keep] - np.interp(laid, time, value)
+    return float(difference[np.argmax(np.abs(difference))])
+
+
+def step_pairs(table, vdd, slope):
+    """Each edge of a stepped supply against OUT.
+
+    For each edge, the judged pair is the pair from the first rising edge of OUT after the edge has
+    ended, and the settled pair at the same supply is the later of the last two pairs there that
+    hold no edge and start after any judged pair; those two must agree to STEP_SETTLED_C. Returns
+    {"up": ..., "down": ...}, each with the judged duty less the settled duty, the settled pair's
+    mean supply, the time from the end of the edge to the judged pair, and the largest departures
+    of V(RBE) - V(VBE), VDD - PG and VDD - PB from the settled pair, from the start of the edge to
+    the end of the judged pair.
+    """
+    for needed in STEP_COLUMNS:
+        if needed not in table:
+            raise Unreadable(f"the supply_step table has no column {needed}")
+    time, out, pin = table["time"], table["v(out)"], table["v(vdd)"]
+    found = pairs(time, out, vdd / 2)
+    if not found:
+        raise Unreadable("OUT holds no pair")
+    (first_start, first_end, level, away), (back_start, back_end, _, _) = supply_edges(time, table["v(vsrc)"], found[0][2])
+
+    def judged(edge_end, next_edge):
+        later = [one for one in found if one[2] > edge_end]
+        if not later:
+            raise Unreadable(f"OUT holds no pair after the supply edge that ends at {edge_end:.4g} s")
+        if later[0][2] - edge_end > STEP_LEAD_MAX:
+            raise Unreadable(f"the first rising edge of OUT comes {(later[0][2] - edge_end) * 1e6:.3g} us after the "
+                             f"supply edge, which was meant to end about 0.5 us before it")
+        if later[0][3] > next_edge:
+            raise Unreadable("the pair after the first supply edge runs into the step back")
+        return later[0]
+
+    def settled(after, next_edge):
+        inside = [one for one in found if one[2] > after and one[3] <= next_edge]
+        if len(inside) < 2:
+            raise Unreadable(f"{len(inside)} pairs before the supply edge at {next_edge:.4g} s, and a settled pair needs 2")
+        earlier, later = inside[-2:]
+        if abs(later[0] - earlier[0]) > STEP_SETTLED_C * abs(slope):
+            raise Unreadable(f"two pairs at {np.interp(later[2], time, pin):.4g} V differ by "
+                             f"{(later[0] - earlier[0]) / slope:.3g} C, so OUT had not settled")
+        return later
+
+    first = judged(first_end, back_start)
+    back = judged(back_end, math.inf)
+    settled_away = settled(first[2], back_start)
+    settled_level = settled(-math.inf, first_start)
+
+    rises = list(crossings(time, out, vdd / 2, True))
+
+    def edges_of(one):
+        index = rises.index(one[2])
+        return rises[index:index + 3]
+
+    def step(judged_pair, settled_pair, start, end):
+        excursions = {name: largest_departure(time, value, start, edges_of(judged_pair), edges_of(settled_pair))
+                      for name, value in (
+            ("rbe", table["v(xdut.xconv.rbe)"] - table["v(xdut.xconv.vbe)"]),
+            ("pg", pin - table["v(xdut.pg)"]), ("pb", pin - table["v(xdut.pb)"]))}
+        return dict(duty=judged_pair[0] - settled_pair[0], supply=mean_between(time, pin, settled_pair[2], settled_pair[3]),
+                    lead=judged_pair[2] - end, **excursions)
+
+    steps = [step(first, settled_away, first_start, first_end), step(back, settled_level, back_start, back_end)]
+    return dict(zip(("up", "down") if away > level else ("down", "up"), steps))
+
+
 def figures(bench, folder, vdd):
     """The figures of one bench run, as (name, value) pairs."""
     slope, offset, nominal = line()
@@ -352,6 +470,15 @@ def figures(bench, folder, vdd):
         return [("duty", duty), ("error_c", reading(duty, slope, offset) - reading(nominal, slope, offset))]
     if bench == "speedchange":
         return [(f"{name}_c", difference / slope) for name, difference in after_change(folder, vdd)]
+    if bench == "supply_step":
+        steps = step_pairs(load(Path(folder) / "supply_step.txt"), vdd, slope)
+        larger = max((steps[way]["duty"] for way in ("up", "down")), key=abs)
+        found = [("step_c", larger / slope)]
+        found += [(f"{way}_c", steps[way]["duty"] / slope) for way in ("up", "down")]
+        found += [(f"{way}_supply_v", steps[way]["supply"]) for way in ("up", "down")]
+        found += [(f"{way}_lead_us", steps[way]["lead"] * 1e6) for way in ("up", "down")]
+        found += [(f"{way}_{name}_mv", steps[way][name] * 1e3) for name in ("rbe", "pg", "pb") for way in ("up", "down")]
+        return found
     if bench == "line":
         duty, frequency = duty_of(folder, "typical", vdd, slope)[:2]
         return [("duty", duty), ("frequency_khz", frequency / 1e3)]
