@@ -29,13 +29,13 @@ C {lab_pin.sym} 900 130 0 1 {name=l15 lab=F2}
 C {lab_pin.sym} 900 100 0 1 {name=l16 lab=TAIL}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1140 100 0 0 {name=MS1 l=l_top w=w_top ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 70 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 1120 100 0 0 {name=l18 lab=IBIAS}
+C {lab_pin.sym} 1120 100 0 0 {name=l18 lab=G}
 C {lab_pin.sym} 1160 130 0 1 {name=l19 lab=P1}
 C {lab_pin.sym} 1160 100 0 1 {name=l20 lab=VDD}
-T {top sources, strong inversion, sized per instance} 1170 40 0 0 0.2 0.2 {}
+T {output mirror, strong inversion, sized per instance} 1170 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 100 0 0 {name=MS2 l=l_top w=w_top ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 70 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 1380 100 0 0 {name=l22 lab=IBIAS}
+C {lab_pin.sym} 1380 100 0 0 {name=l22 lab=G}
 C {lab_pin.sym} 1420 130 0 1 {name=l23 lab=P2}
 C {lab_pin.sym} 1420 100 0 1 {name=l24 lab=VDD}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 320 0 0 {name=MPC1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -60,51 +60,52 @@ C {lab_pin.sym} 900 350 0 1 {name=l39 lab=F2}
 C {lab_pin.sym} 900 320 0 1 {name=l40 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1140 320 0 0 {name=MM1 l=l_sink w=w_sink ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1160 290 0 1 {name=l41 lab=F1}
-C {lab_pin.sym} 1120 320 0 0 {name=l42 lab=G}
+C {lab_pin.sym} 1120 320 0 0 {name=l42 lab=SB}
 C {lab_pin.sym} 1160 350 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 1160 320 0 1 {name=l44 lab=VSS}
-T {output mirror, moderate inversion, sized per instance} 1170 260 0 0 0.2 0.2 {}
+T {folding sinks, moderate inversion, sized per instance} 1170 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 320 0 0 {name=MM2 l=l_sink w=w_sink ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 290 0 1 {name=l45 lab=F2}
-C {lab_pin.sym} 1380 320 0 0 {name=l46 lab=G}
+C {lab_pin.sym} 1380 320 0 0 {name=l46 lab=SB}
 C {lab_pin.sym} 1420 350 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 1420 320 0 1 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 540 0 0 {name=MW1 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 540 0 0 {name=MW1 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 510 0 1 {name=l49 lab=G}
-C {lab_pin.sym} 80 540 0 0 {name=l50 lab=CHOP}
+C {lab_pin.sym} 80 540 0 0 {name=l50 lab=NCHOP}
 C {lab_pin.sym} 120 570 0 1 {name=l51 lab=X2}
-C {lab_pin.sym} 120 540 0 1 {name=l52 lab=VSS}
+C {lab_pin.sym} 120 540 0 1 {name=l52 lab=VDD}
 T {output chopper swaps diode and output} 130 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 360 540 0 0 {name=MW2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 540 0 0 {name=MW2 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 510 0 1 {name=l53 lab=Y}
-C {lab_pin.sym} 340 540 0 0 {name=l54 lab=CHOP}
+C {lab_pin.sym} 340 540 0 0 {name=l54 lab=NCHOP}
 C {lab_pin.sym} 380 570 0 1 {name=l55 lab=X1}
-C {lab_pin.sym} 380 540 0 1 {name=l56 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 540 0 0 {name=MW3 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 540 0 1 {name=l56 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 540 0 0 {name=MW3 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 510 0 1 {name=l57 lab=G}
-C {lab_pin.sym} 600 540 0 0 {name=l58 lab=CHOPB}
+C {lab_pin.sym} 600 540 0 0 {name=l58 lab=NCHOPB}
 C {lab_pin.sym} 640 570 0 1 {name=l59 lab=X1}
-C {lab_pin.sym} 640 540 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 880 540 0 0 {name=MW4 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 640 540 0 1 {name=l60 lab=VDD}
+C {sg13g2_pr/sg13_hv_pmos.sym} 880 540 0 0 {name=MW4 l=1u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 900 510 0 1 {name=l61 lab=Y}
-C {lab_pin.sym} 860 540 0 0 {name=l62 lab=CHOPB}
+C {lab_pin.sym} 860 540 0 0 {name=l62 lab=NCHOPB}
 C {lab_pin.sym} 900 570 0 1 {name=l63 lab=X2}
-C {lab_pin.sym} 900 540 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 900 540 0 1 {name=l64 lab=VDD}
+T {p-channel, since X1 and X2 sit about 1 V below VDD} 130 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1140 540 0 0 {name=RZ w=1u l=l_zero model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 510 0 1 {name=l65 lab=Y}
 C {lab_pin.sym} 1140 570 0 1 {name=l66 lab=CMIL}
-T {nulling resistor, 120 k at l_zero=460u} 1170 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 760 0 0 {name=MO l=2u w=60u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 120 730 0 1 {name=l67 lab=OUT}
+T {nulling resistor, 155 k at l_zero=600u} 1170 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 760 0 0 {name=MO l=2u w=60u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 730 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 80 760 0 0 {name=l68 lab=Y}
-C {lab_pin.sym} 120 790 0 1 {name=l69 lab=VSS}
-C {lab_pin.sym} 120 760 0 1 {name=l70 lab=VSS}
-T {second stage, weak inversion} 130 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 360 760 0 0 {name=MOL l=8u w=w_load ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 730 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 340 760 0 0 {name=l72 lab=IBIAS}
-C {lab_pin.sym} 380 790 0 1 {name=l73 lab=OUT}
-C {lab_pin.sym} 380 760 0 1 {name=l74 lab=VDD}
+C {lab_pin.sym} 120 790 0 1 {name=l69 lab=OUT}
+C {lab_pin.sym} 120 760 0 1 {name=l70 lab=VDD}
+T {second stage, moderate inversion} 130 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 760 0 0 {name=MOL l=2u w=w_load ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 730 0 1 {name=l71 lab=OUT}
+C {lab_pin.sym} 340 760 0 0 {name=l72 lab=LB}
+C {lab_pin.sym} 380 790 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 380 760 0 1 {name=l74 lab=VSS}
 T {load, IBIAS x w_load/4u} 390 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 620 760 0 0 {name=MVN l=8u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 640 730 0 1 {name=l75 lab=VDD}
@@ -123,7 +124,6 @@ C {lab_pin.sym} 1160 730 0 1 {name=l83 lab=M}
 C {lab_pin.sym} 1120 760 0 0 {name=l84 lab=M}
 C {lab_pin.sym} 1160 790 0 1 {name=l85 lab=VSS}
 C {lab_pin.sym} 1160 760 0 1 {name=l86 lab=VSS}
-T {second-stage density} 1170 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 760 0 0 {name=MVP l=2u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 730 0 1 {name=l87 lab=VCP}
 C {lab_pin.sym} 1380 760 0 0 {name=l88 lab=M}
@@ -134,12 +134,62 @@ C {lab_pin.sym} 120 950 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 80 980 0 0 {name=l92 lab=VCP}
 C {lab_pin.sym} 120 1010 0 1 {name=l93 lab=VCP}
 C {lab_pin.sym} 120 980 0 1 {name=l94 lab=VDD}
-C {iopin.sym} -200 -600 0 0 {name=p95 lab=VDD}
-C {iopin.sym} -200 -580 0 0 {name=p96 lab=VSS}
-C {ipin.sym} -200 -560 0 0 {name=p97 lab=INP}
-C {ipin.sym} -200 -540 0 0 {name=p98 lab=INN}
-C {opin.sym} -200 -520 0 0 {name=p99 lab=OUT}
-C {ipin.sym} -200 -500 0 0 {name=p100 lab=CHOP}
-C {ipin.sym} -200 -480 0 0 {name=p101 lab=CHOPB}
-C {iopin.sym} -200 -460 0 0 {name=p102 lab=IBIAS}
-C {iopin.sym} -200 -440 0 0 {name=p103 lab=CMIL}
+C {sg13g2_pr/sg13_hv_pmos.sym} 360 980 0 0 {name=MRT l=8u w=w_tail ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 950 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 340 980 0 0 {name=l96 lab=IBIAS}
+C {lab_pin.sym} 380 1010 0 1 {name=l97 lab=SB}
+C {lab_pin.sym} 380 980 0 1 {name=l98 lab=VDD}
+T {sink bias: a tail and two top sources into two sinks} 390 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 980 0 0 {name=MRS l=l_top w=w_top ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 950 0 1 {name=l99 lab=VDD}
+C {lab_pin.sym} 600 980 0 0 {name=l100 lab=IBIAS}
+C {lab_pin.sym} 640 1010 0 1 {name=l101 lab=SB}
+C {lab_pin.sym} 640 980 0 1 {name=l102 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 980 0 0 {name=MRD l=l_sink w=w_sink ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 950 0 1 {name=l103 lab=SB}
+C {lab_pin.sym} 860 980 0 0 {name=l104 lab=SB}
+C {lab_pin.sym} 900 1010 0 1 {name=l105 lab=VSS}
+C {lab_pin.sym} 900 980 0 1 {name=l106 lab=VSS}
+T {so that each sink carries half the tail and one top source} 390 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1140 980 0 0 {name=MLR l=8u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1160 950 0 1 {name=l107 lab=VDD}
+C {lab_pin.sym} 1120 980 0 0 {name=l108 lab=IBIAS}
+C {lab_pin.sym} 1160 1010 0 1 {name=l109 lab=LB}
+C {lab_pin.sym} 1160 980 0 1 {name=l110 lab=VDD}
+T {load bias at IBIAS, its own diode} 1170 920 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1400 980 0 0 {name=MLD l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 950 0 1 {name=l111 lab=LB}
+C {lab_pin.sym} 1380 980 0 0 {name=l112 lab=LB}
+C {lab_pin.sym} 1420 1010 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 1420 980 0 1 {name=l114 lab=VSS}
+T {A diode of its own holds the load's gate against its Cgd when OUT follows a supply step} 1170 1050 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1200 0 0 {name=MIC l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1170 0 1 {name=l115 lab=VDD}
+C {lab_pin.sym} 80 1200 0 0 {name=l116 lab=CHOP}
+C {lab_pin.sym} 120 1230 0 1 {name=l117 lab=NCHOP}
+C {lab_pin.sym} 120 1200 0 1 {name=l118 lab=VDD}
+T {inverted chopper lines, both high in the break} 130 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 360 1200 0 0 {name=MNIC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1170 0 1 {name=l119 lab=NCHOP}
+C {lab_pin.sym} 340 1200 0 0 {name=l120 lab=CHOP}
+C {lab_pin.sym} 380 1230 0 1 {name=l121 lab=VSS}
+C {lab_pin.sym} 380 1200 0 1 {name=l122 lab=VSS}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 1200 0 0 {name=MICB l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 640 1170 0 1 {name=l123 lab=VDD}
+C {lab_pin.sym} 600 1200 0 0 {name=l124 lab=CHOPB}
+C {lab_pin.sym} 640 1230 0 1 {name=l125 lab=NCHOPB}
+C {lab_pin.sym} 640 1200 0 1 {name=l126 lab=VDD}
+C {sg13g2_pr/sg13_hv_nmos.sym} 880 1200 0 0 {name=MNICB l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 1170 0 1 {name=l127 lab=NCHOPB}
+C {lab_pin.sym} 860 1200 0 0 {name=l128 lab=CHOPB}
+C {lab_pin.sym} 900 1230 0 1 {name=l129 lab=VSS}
+C {lab_pin.sym} 900 1200 0 1 {name=l130 lab=VSS}
+C {iopin.sym} -200 -600 0 0 {name=p1 lab=VDD}
+C {iopin.sym} -200 -580 0 0 {name=p2 lab=VSS}
+C {ipin.sym} -200 -560 0 0 {name=p3 lab=INP}
+C {ipin.sym} -200 -540 0 0 {name=p4 lab=INN}
+C {opin.sym} -200 -520 0 0 {name=p5 lab=OUT}
+C {ipin.sym} -200 -500 0 0 {name=p6 lab=CHOP}
+C {ipin.sym} -200 -480 0 0 {name=p7 lab=CHOPB}
+C {iopin.sym} -200 -460 0 0 {name=p8 lab=IBIAS}
+C {iopin.sym} -200 -440 0 0 {name=p9 lab=CMIL}

@@ -1,7 +1,7 @@
 v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @w_in=64u @l_in=4u @w_tail=4u @w_top=2u @l_top=16u @w_sink=17u @l_sink=12u @w_load=28u @l_zero=460u @symname"
+format="@name @pinlist @w_in=64u @l_in=4u @w_tail=4u @w_top=2u @l_top=16u @w_sink=17u @l_sink=12u @w_load=36u @l_zero=600u @symname"
 template="name=x1"
 }
 V {}
