@@ -32,11 +32,15 @@ C {sg13g2_pr/cap_cmim.sym} 600 -440 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 
 C {lab_pin.sym} 600 -470 0 1 {name=l18 lab=VDD}
 C {lab_pin.sym} 600 -410 0 1 {name=l19 lab=IBIAS}
 T {bias line decoupling, 200 fF} 640 -460 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C2 model=cap_cmim w=11.5e-6 l=11.5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 200 0 0 {name=C2 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 1 {name=l20 lab=REF}
 C {lab_pin.sym} 1200 230 0 1 {name=l21 lab=VSS}
-T {200 fF} 1240 180 0 0 0.2 0.2 {}
-T {C2 holds REF while the taps change over, so that switch charge cannot undo a decision} 1160 300 0 0 0.2 0.2 {}
+T {100 fF to each rail} 1240 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1360 200 0 0 {name=C3 model=cap_cmim w=8.1e-6 l=8.1e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1360 170 0 1 {name=l200 lab=VDD}
+C {lab_pin.sym} 1360 230 0 1 {name=l201 lab=REF}
+T {C2 and C3 hold REF while the taps change over, so that switch charge cannot undo a decision} 1160 300 0 0 0.2 0.2 {}
+T {Split between the rails, they leave the taps less charge to move when VDD steps} 1160 320 0 0 0.2 0.2 {}
 T {INPUT PAIR} -20 -300 0 0 0.2 0.2 {}
 T {Wells tie to TAIL to keep 0.3 V for the tail at 3.0 V and -40 C} -20 -280 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -180 0 0 {name=M4 l=1u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -75,68 +79,69 @@ C {lab_pin.sym} 220 140 0 1 {name=l45 lab=VSS}
 T {clamp} 260 120 0 0 0.2 0.2 {}
 T {Clamp holds D2 near D1 plus a threshold, so the tail never saturates and D2 stays within about 0.8 V of its trip point} 260 200 0 0 0.2 0.2 {}
 T {THRESHOLD LADDER} -20 180 0 0 0.2 0.2 {}
-T {8 : 5 : 8 units of 260 kohm rppd} -20 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+T {8 : 5 : 8 units of 51 kohm rppd} -20 200 0 0 0.2 0.2 {}
+T {One bend a unit keeps the ladder's time constant near 50 ns, so the thresholds follow a supply step} -20 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R1 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 0 270 0 1 {name=l46 lab=VDD}
 C {lab_pin.sym} 0 330 0 1 {name=l47 lab=L1}
-C {sg13g2_pr/rppd.sym} 120 300 0 0 {name=R2 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 120 300 0 0 {name=R2 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 120 270 0 1 {name=l48 lab=L1}
 C {lab_pin.sym} 120 330 0 1 {name=l49 lab=L2}
-C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=R3 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 240 300 0 0 {name=R3 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 240 270 0 1 {name=l50 lab=L2}
 C {lab_pin.sym} 240 330 0 1 {name=l51 lab=L3}
-C {sg13g2_pr/rppd.sym} 360 300 0 0 {name=R4 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 360 300 0 0 {name=R4 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 360 270 0 1 {name=l52 lab=L3}
 C {lab_pin.sym} 360 330 0 1 {name=l53 lab=L4}
-C {sg13g2_pr/rppd.sym} 480 300 0 0 {name=R5 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 480 300 0 0 {name=R5 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 480 270 0 1 {name=l54 lab=L4}
 C {lab_pin.sym} 480 330 0 1 {name=l55 lab=L5}
-C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R6 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 600 300 0 0 {name=R6 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 600 270 0 1 {name=l56 lab=L5}
 C {lab_pin.sym} 600 330 0 1 {name=l57 lab=L6}
-C {sg13g2_pr/rppd.sym} 720 300 0 0 {name=R7 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 720 300 0 0 {name=R7 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 720 270 0 1 {name=l58 lab=L6}
 C {lab_pin.sym} 720 330 0 1 {name=l59 lab=L7}
-C {sg13g2_pr/rppd.sym} 0 420 0 0 {name=R8 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 0 420 0 0 {name=R8 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 0 390 0 1 {name=l60 lab=L7}
 C {lab_pin.sym} 0 450 0 1 {name=l61 lab=HIGH}
-C {sg13g2_pr/rppd.sym} 120 420 0 0 {name=R9 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 120 420 0 0 {name=R9 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 120 390 0 1 {name=l62 lab=HIGH}
 C {lab_pin.sym} 120 450 0 1 {name=l63 lab=L9}
-C {sg13g2_pr/rppd.sym} 240 420 0 0 {name=R10 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 240 420 0 0 {name=R10 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 240 390 0 1 {name=l64 lab=L9}
 C {lab_pin.sym} 240 450 0 1 {name=l65 lab=L10}
-C {sg13g2_pr/rppd.sym} 360 420 0 0 {name=R11 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 360 420 0 0 {name=R11 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 360 390 0 1 {name=l66 lab=L10}
 C {lab_pin.sym} 360 450 0 1 {name=l67 lab=L11}
-C {sg13g2_pr/rppd.sym} 480 420 0 0 {name=R12 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 480 420 0 0 {name=R12 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 480 390 0 1 {name=l68 lab=L11}
 C {lab_pin.sym} 480 450 0 1 {name=l69 lab=L12}
-C {sg13g2_pr/rppd.sym} 600 420 0 0 {name=R13 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 600 420 0 0 {name=R13 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 600 390 0 1 {name=l70 lab=L12}
 C {lab_pin.sym} 600 450 0 1 {name=l71 lab=LOW}
-C {sg13g2_pr/rppd.sym} 720 420 0 0 {name=R14 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 720 420 0 0 {name=R14 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 720 390 0 1 {name=l72 lab=LOW}
 C {lab_pin.sym} 720 450 0 1 {name=l73 lab=L14}
-C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=R15 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 0 540 0 0 {name=R15 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 0 510 0 1 {name=l74 lab=L14}
 C {lab_pin.sym} 0 570 0 1 {name=l75 lab=L15}
-C {sg13g2_pr/rppd.sym} 120 540 0 0 {name=R16 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 120 540 0 0 {name=R16 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 120 510 0 1 {name=l76 lab=L15}
 C {lab_pin.sym} 120 570 0 1 {name=l77 lab=L16}
-C {sg13g2_pr/rppd.sym} 240 540 0 0 {name=R17 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 240 540 0 0 {name=R17 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 240 510 0 1 {name=l78 lab=L16}
 C {lab_pin.sym} 240 570 0 1 {name=l79 lab=L17}
-C {sg13g2_pr/rppd.sym} 360 540 0 0 {name=R18 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 360 540 0 0 {name=R18 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 360 510 0 1 {name=l80 lab=L17}
 C {lab_pin.sym} 360 570 0 1 {name=l81 lab=L18}
-C {sg13g2_pr/rppd.sym} 480 540 0 0 {name=R19 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 480 540 0 0 {name=R19 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 480 510 0 1 {name=l82 lab=L18}
 C {lab_pin.sym} 480 570 0 1 {name=l83 lab=L19}
-C {sg13g2_pr/rppd.sym} 600 540 0 0 {name=R20 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 600 540 0 0 {name=R20 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 600 510 0 1 {name=l84 lab=L19}
 C {lab_pin.sym} 600 570 0 1 {name=l85 lab=L20}
-C {sg13g2_pr/rppd.sym} 720 540 0 0 {name=R21 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=9 m=1}
+C {sg13g2_pr/rppd.sym} 720 540 0 0 {name=R21 w=0.5e-6 l=50e-6 model=rppd body=VSS spiceprefix=X b=1 m=1}
 C {lab_pin.sym} 720 510 0 1 {name=l86 lab=L20}
 C {lab_pin.sym} 720 570 0 1 {name=l87 lab=VSS}
 T {OUTPUT INVERTERS} 680 -480 0 0 0.2 0.2 {}
