@@ -11,7 +11,7 @@
 .ic v(xdut.xtoggle.m1)={supply}
 .ic v(xdut.xphases.en)={supply}
 .ic v(xdut.xready.d)={supply}
-.ic v(xdut.pg)={supply - 0.99} v(xdut.xconv.xptat.y)=0.62
+.ic v(xdut.pg)={supply - 0.99} v(xdut.xconv.xptat.y)={supply - 0.75}
 
 * dV_BE that the PTAT core must show at the operating point, (kT/q) ln 8
 bideal dvbe_ideal 0 v=8.617333e-5 * (temper + 273.15) * ln(8)

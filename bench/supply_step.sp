@@ -5,7 +5,7 @@ rieka-duty 100 mV supply step and step back, fast mode
 * it holds after each reset of the control section.
 .option trtol=1
 .include bench/pins.inc
-.param ramp=20u
+.include bench/start.inc
 
 .control
 * one thread per run: the kit's OSDI devices otherwise load on two threads for little gain
@@ -13,12 +13,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set measured = ( v(out) v(vdd) v(vsrc) v(xdut.pg) v(xdut.pb) v(xdut.xconv.rbe) v(xdut.xconv.vbe) )
-save $measured v(xdut.int) v(half) v(rise4) v(rise9) v(rise12)
+save $measured v(xdut.int) v(half) v(rise9) v(rise12)
 
 * SETTLED PAIRS AT THE CORNER SUPPLY
 * Each step moves first towards the middle of the 3.0 to 3.6 V range.
-stop when v(rise4) > 0.5
-tran 0.1u 2m
+set tstop = 2m
+set last = rise4
+.include bench/started.inc
+if started = 0
+  quit
+end
+resume
 let supply = v(vsrc)[length(v(vsrc)) - 1]
 let stepped = supply - 0.1
 if supply < 3.25
@@ -29,8 +34,10 @@ end
 * Each edge ends 0.5 us before the rising edge of OUT, the pair from which then carries the
 * loops' whole recovery. The rising edge comes where INT, falling in the low phase, meets the
 * lower threshold, which divides VDD and so moves with the step: the last period predicts the
-* edge, and the threshold's move over INT's slope shifts it. The PWL is written again from
-* t = 0 with the ramp of the deck's ramp parameter.
+* edge, and the threshold's move over INT's slope shifts it. A step away from INT can delay the
+* edge by more than the 1.5 us of edge and lead (a step down at 3.1 V and -40 C), and then starts
+* 0.1 us before the predicted edge, which comes later than 0.5 us after it ends. The PWL is
+* written again from t = 0, where the supply stands at its level.
 meas tran before when v(out)=v(half) rise=3
 meas tran fell when v(out)=v(half) fall=last
 meas tran last when v(out)=v(half) rise=4
@@ -40,9 +47,13 @@ meas tran int_early find v(xdut.int) at=$&early
 meas tran int_late find v(xdut.int) at=$&late
 meas tran threshold find v(xdut.int) at=$&last
 let shift = threshold / supply * (stepped - supply) * (late - early) / (int_early - int_late)
-let first_end = 2 * last - before - shift - 0.5e-6
+let predicted = 2 * last - before
+let first_end = predicted - shift - 0.5e-6
+if first_end > predicted + 0.9e-6
+  let first_end = predicted + 0.9e-6
+end
 let first_start = first_end - 1e-6
-alter @vsup[pwl] = [ 0 0 20e-6 $&supply $&first_start $&supply $&first_end $&stepped ]
+alter @vsup[pwl] = [ 0 $&supply $&first_start $&supply $&first_end $&stepped ]
 echo "first step from $&supply V to $&stepped V, ends at $&first_end s"
 delete all
 stop when v(rise9) > 0.5
@@ -58,9 +69,13 @@ meas tran int_early find v(xdut.int) at=$&early
 meas tran int_late find v(xdut.int) at=$&late
 meas tran threshold find v(xdut.int) at=$&last
 let shift = threshold / stepped * (supply - stepped) * (late - early) / (int_early - int_late)
-let back_end = 2 * last - before - shift - 0.5e-6
+let predicted = 2 * last - before
+let back_end = predicted - shift - 0.5e-6
+if back_end > predicted + 0.9e-6
+  let back_end = predicted + 0.9e-6
+end
 let back_start = back_end - 1e-6
-alter @vsup[pwl] = [ 0 0 20e-6 $&supply $&first_start $&supply $&first_end $&stepped $&back_start $&stepped $&back_end $&supply ]
+alter @vsup[pwl] = [ 0 $&supply $&first_start $&supply $&first_end $&stepped $&back_start $&stepped $&back_end $&supply ]
 echo "step back ends at $&back_end s"
 delete all
 stop when v(rise12) > 0.5

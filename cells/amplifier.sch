@@ -90,7 +90,7 @@ C {lab_pin.sym} 900 510 0 1 {name=l61 lab=Y}
 C {lab_pin.sym} 860 540 0 0 {name=l62 lab=NCHOPB}
 C {lab_pin.sym} 900 570 0 1 {name=l63 lab=X2}
 C {lab_pin.sym} 900 540 0 1 {name=l64 lab=VDD}
-T {p-channel, since X1 and X2 sit about 1 V below VDD} 130 610 0 0 0.2 0.2 {}
+T {p-channel, since X1 and X2 sit about 1 V below VDD, and 1u/1u for little swap charge} 130 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1140 540 0 0 {name=RZ w=1u l=l_zero model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1140 510 0 1 {name=l65 lab=Y}
 C {lab_pin.sym} 1140 570 0 1 {name=l66 lab=CMIL}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 120 730 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 80 760 0 0 {name=l68 lab=Y}
 C {lab_pin.sym} 120 790 0 1 {name=l69 lab=OUT}
 C {lab_pin.sym} 120 760 0 1 {name=l70 lab=VDD}
-T {second stage, moderate inversion} 130 700 0 0 0.2 0.2 {}
+T {second stage, moderate inversion, 60u/2u to keep Y small against the Miller capacitor} 130 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 760 0 0 {name=MOL l=2u w=w_load ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 730 0 1 {name=l71 lab=OUT}
 C {lab_pin.sym} 340 760 0 0 {name=l72 lab=LB}
@@ -168,7 +168,7 @@ C {lab_pin.sym} 120 1170 0 1 {name=l115 lab=VDD}
 C {lab_pin.sym} 80 1200 0 0 {name=l116 lab=CHOP}
 C {lab_pin.sym} 120 1230 0 1 {name=l117 lab=NCHOP}
 C {lab_pin.sym} 120 1200 0 1 {name=l118 lab=VDD}
-T {inverted chopper lines, both high in the break} 130 1140 0 0 0.2 0.2 {}
+T {inverted chopper lines, both high in the break, small since they drive four 1u/1u gates} 130 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 360 1200 0 0 {name=MNIC l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1170 0 1 {name=l119 lab=NCHOP}
 C {lab_pin.sym} 340 1200 0 0 {name=l120 lab=CHOP}

@@ -11,15 +11,15 @@ xbias   VDD VSS PC NC IBA IBB IBC IBD PG bias
 xfront  VDD VSS PG PC EIGHT ONE COPY SA TA SB TB RBE frontend
 xchop   VDD VSS STEER STEERB CHOP CHOPB EIGHT ONE SA TA SB TB INA INB VBE chopper
 * Chopping leaves this offset's second-order residual in the pair, always negative, so it is
-* held near 1 mV sigma; the sinks stay small to keep their pole well above the crossover.
+* held near 1 mV sigma; the output mirror stays small to keep its pole well above the crossover.
 xptat   VDD VSS INA INB PGA CHOP CHOPB IBA CMA amplifier
 + w_in=64u l_in=4u w_tail=4u w_top=2u l_top=16u w_sink=17u l_sink=12u
 xccptat CMA PGA cap_cmim w=39u l=39u
 
 * I_BE CONVERTER
 * Chopper held in its non-inverting state, so the whole offset reaches I_BE: large devices for
-* about 0.5 mV sigma, twice the Miller capacitor for the larger input gm, and half the nulling
-* resistor to keep its zero where it was.
+* about 0.5 mV sigma, twice the Miller capacitor for the larger input gm, and a shorter nulling
+* resistor to keep its zero near the crossover.
 xvbe    VDD VSS RBE VBE PBA VDD VSS IBB CMB amplifier
 + w_in=50u l_in=12.5u w_tail=4u w_top=3.2u l_top=51u w_sink=22u l_sink=44u w_load=56u l_zero=230u
 xccvbe  CMB PBA cap_cmim w=122u l=122u

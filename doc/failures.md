@@ -16,6 +16,9 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **xschem writes no parameters on the .subckt line of a cell netlisted as the top.** Neither the schematic's template nor a symbol's template reaches it; only the @ tokens ahead of @symname in the symbol's format are copied there. Fix: cells/amplifier.sym carries the size defaults as such tokens (`@w_in=64u ...`), and `make netlist` rebuilds the amplifier when the symbol changes.
 - **A twice larger Miller capacitor moved the nulling zero into the I_BE loop's band.** With 120 kohm in series with 22 pF, the left-half-plane zero fell to about 66 kHz, the loop gain flattened near 0 dB, and the I_BE loop crossed at 474 kHz with 50.8° at tt and -40 °C. Fix: the nulling resistor's length is an instance parameter, 230 um (about 60 kohm) in the I_BE instance.
 - **Larger I_BE devices cost margin and start-up.** An input pair of 60u/15u and sinks of 20u/80u in the I_BE instance brought its margin down to 67 to 72° and left the I_BE loop unsettled after the stability bench's 100 us start-up at -40 °C. The I_BE instance ended with a 50u/12.5u pair and 22u/44u sinks at a lower current (top sources at half the input pair's current), for 71.7° or more.
+- **PG and PB did not follow the supply.** A 100 mV supply step with a 1 us edge moved VDD - PB by 87 to 95 mV and VDD - PG by 53 to 60 mV, and V(RBE) left V(VBE) by up to 260 mV for about 75 us (supply_step at tt, before the fix). Cause: the first stage's output mirror and the second stage were n-channel devices on VSS, and the Miller capacitor held OUT against the second stage's gate, so at high frequency OUT stayed with VSS while the PMOS gates it drives sit on VDD. Fix: the amplifier is turned over. The top sources are now the chopped output mirror, the folding sinks are biased from copies of the tail and the top sources, and the second stage is a p-channel device on VDD with an n-channel load. The Miller capacitor then ties OUT to a node that follows VDD, and the gate line's own capacitance is to VDD as well.
+- **Cascode compensation through P1 and P2 made both loops oscillate.** This was tried first, with the capacitor's far plate on the cascode source that feeds Y, steered by CHOP in the PTAT instance, and the nulling resistor left out. The cascodes carry only the top-source current (0.27 uA in the PTAT instance, 63 nA in the I_BE instance), so their gm (4.1 and 1.3 uA/V) is below the loop's feedback factor times the input pair's gm (about 3.6 and 14 uA/V). Above gm/Cc the cascode limits the capacitor's current, and the loop gain levels off near 0 dB in the PTAT loop and about 20 dB above it in the I_BE loop. Both loops oscillated in the stability bench's start-up at tt and -40 °C (PG from 2.03 to 2.43 V, PB from 2.0 to 2.6 V). Some 30 times the top-source current in the I_BE instance would have been needed, and its offset would have gone well past 0.5 mV, so the amplifier was turned over instead (above).
+- **The second stage's load pulled the cascode bias node.** With the n-channel load first biased from M (MDM at IBIAS/4, 448 um of load width in the I_BE instance), the load's gate-drain capacitance coupled each supply edge on OUT into M by about 4 mV. The load current moved by 0.65 uA, and PB lagged the supply by 7 mV and V(RBE) by 22 mV (the converters alone, tt, 27 °C). Fix: the load has a 4u/2u diode of its own at IBIAS, whose gm holds the load's gate within about 0.1 mV. PB then lags by under 1 mV and V(RBE) by under 3 mV.
 
 ## Mirrors and integrator
 
@@ -33,7 +36,7 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **A latch settled in the wrong state across one long time step.** With the default chgtol, ngspice took one 4 ns step across the whole comparator-to-toggle chain. Fix: chgtol=1e-15 in every run, 30 fF hold capacitors and weak keepers in the toggle.
 - **"Timestep too small" at the comparator decision.** A Schmitt stage after the first stage switched so fast that every retried step failed. Fix: the Schmitt stage was removed; hysteresis comes only from the switched reference taps.
 - **A ratio sense released OUT while the supply was still ramping.** The first loop sense compared a copy of I_BE with eight times a copy of I_PTAT and latched READY at the end of its delay. At 125 °C I_BE is only 2.2 times I_PTAT, and the PB line falls behind a 100 us supply ramp by up to 0.34 V without reaching that ratio, so READY rose 50 us into the ramp at 1.65 V and the first pair after the supply reached 3.0 V read 37 °C low (startup, tt, 125 °C). A PB level sense, added next, moved READY only to 2.2 V (68 us). Fix: the ready cell senses the slope of PB instead, through 1.5 pF into a diode that is biased at I_PTAT/130, so the settling delay starts only when PB has stopped rising, whatever the temperature. The PB level sense stays, so that a slow supply ramp cannot release OUT under about 2 V.
-
+- **The threshold ladder lagged a supply step by about 1 us.** Each of the 21 rppd units had nine bends (260 kohm, 5.5 Mohm in all), and the ladder's capacitance to the substrate and the 200 fF on REF gave its taps a time constant near 1 us. After a step up whose edge ended 0.2 us before a rising edge of OUT, the lower threshold was still 25 mV short of its new level when the comparator fired, so the judged pair started 25 mV low and its first high phase ran 0.45 us long, 1.5 °C in all (supply_step at tt, on the turned-over amplifier). Fix: one bend a unit (51 kohm, 1.1 Mohm in all, 2.4 uA more supply current) and the 200 fF on REF split into 100 fF to each rail. The taps now come within 0.3 mV of their new level 0.2 us after a 1 us edge.
 
 ## Whole circuit
 
@@ -48,8 +51,9 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **A looser relative tolerance broke slow-mode start-up.** With reltol=1e-3 a fast-mode reading at tt took 80 s of CPU against 137 s, and the pairs moved by under 1e-6 of duty, but the slow-mode start-up stopped with "timestep too small" at 15 us (tt, 27 °C) and the speedchange run at 505 us, both in the npn13G2 of the front end; reltol=3e-4 stopped at 234 us. Fix: none in the benches; every run keeps reltol=1e-4, and the cost of a reading is cut by ending each run on a count of OUT edges instead.
 - **Every ngspice run took two threads.** The kit notes ask for `set num_threads=1` in every run, and no deck had it, so the kit's OSDI devices loaded on two threads: the typical deck at tt took 293 s of user time for 149 s of wall time (measured here with /usr/bin/time, eight runs sharing the cores). In CI, where eight runs shared eight cores, each run still got about one core, so the README's CPU table, read from each run's wall time, stayed close per bench, and the CI runs' user time (430 and 469 CPU-minutes) was the true total. Fix: `set num_threads=1` opens every deck's control section and the decks that tools/breakdown.py writes; the same run then took 189 s of user time, with the same pairs to 1e-6 of duty, and the next CI run took 396 CPU-minutes of user time against 469 (16 % less) in about the same per-bench wall times.
 - **Looser step control stopped the slow-mode start-up again.** Tried as the next lever on the cost of a reading, on the typical deck at tt (single-threaded, eight runs sharing the cores): the default chgtol (1e-14) cut the fast-mode reading from 189 s to 133 s (10,078 timepoints against 15,474, the same pairs to 1e-6 of duty), but the slow-mode start-up stopped with "timestep too small" at 234 us, in the comparator's latch as it decides the edge that releases OUT; a 1 us longest step (`tran 1u`) stopped at 119 us fast and 47 us slow; trtol=7 changed nothing; selft=0 on the extracted npns did not help (slow mode stopped at 346 us) and moved the duty by 3.3e-5 (0.013 °C). chgtol=1e-15 was brought in for a latch that settled wrong across one long step (comparator, above). Fix: none; the options stay, and the cost stays in signoff/pending.
+- **The first supply_step deck missed the rising edges it aimed at.** It ended each edge 0.5 us before the rising edge that the last period predicts. The lower threshold divides VDD, so the step itself moves that edge by the threshold's change over INT's slope. With the faster ladder the step up at tt ended 0.15 us after its rising edge, and the pair judged was the next one, 33 us later. The deck's first measure of the low phase also counted falling edges from t = 0, where OUT and VDD/2 cross once at the first point, so it took INT's slope from a high phase. Fix: the predicted edge is moved by the lower threshold's share of the step (INT at the last rising edge over the supply) over INT's slope in the last low phase, found from the last falling edge. A step down at ss_cold (3.1 V, -40 °C) delays the edge by 1.8 us, more than its 1 us edge and 0.5 us lead, and fired before the step began, so such a step now starts 0.1 us before the predicted edge and the pair starts later than 0.5 us after the edge. The post-script refuses a judged pair that starts more than 2 us after the edge.
 
-- **The whole circuit had no DC operating point, even from a settled state.** With INT and the latch nets held by `.ic` and every other node given as a nodeset from a settled transient (tt, 27 °C, extracted front end without its dummy npns), Newton, gmin and source stepping failed, and the transient operating point stopped with "timestep too small". Holding PB and the I_BE Miller node alone did not help. Holding PG and the PTAT amplifier's second-stage gate (Y, which the Miller node CMA follows at DC) did: Newton then finds the I_BE loop by itself, to 0.2 uV between RBE and VBE. Fix: bench/start.inc holds PG at VDD - 0.99 V and Y at 0.62 V with the latch nets and INT, and releases them at t = 0. The PTAT loop takes up what is left before the first rising edge. At ss_cold the held PG leaves the unit current 26 % low and at ff_hot 17 % high (typical deck at 27 C), and the two overlapping pairs of each run still agree within 4e-5 °C.
+- **The whole circuit had no DC operating point, even from a settled state.** With INT and the latch nets held by `.ic` and every other node given as a nodeset from a settled transient (tt, 27 °C, extracted front end without its dummy npns), Newton, gmin and source stepping failed, and the transient operating point stopped with "timestep too small". Holding PB and the I_BE Miller node alone did not help. Holding PG and the PTAT amplifier's second-stage gate (Y, which the Miller node CMA follows at DC) did: Newton then finds the I_BE loop by itself, to 0.2 uV between RBE and VBE. Fix: bench/start.inc holds PG at VDD - 0.99 V and Y at VDD - 0.75 V (0.62 V before the amplifier's second stage became a p-channel device on VDD) with the latch nets and INT, and releases them at t = 0. The PTAT loop takes up what is left before the first rising edge. At ss_cold the held PG leaves the unit current 26 % low and at ff_hot 17 % high (typical deck at 27 C), and the two overlapping pairs of each run still agree within 4e-5 °C.
 - **The first start check read dV_BE across R_PTAT.** That drop is the PTAT loop's I R, not the npns' dV_BE, so with PG held it read 0.74 of (kT/q) ln 8 at ss_cold and stopped a good start. Fix: the check takes V(TA) - V(TB), the two npn sides.
 - **A `>` inside a `let` of the control section is a redirection.** The first check wrote files named after the rest of the line and failed on the expression. Fix: the comparisons use `lt`, `gt` and `and`.
 - **The default charge tolerance stops comparator decisions.** With a start from the operating point, chgtol=1e-14 cut a fast-mode reading at tt from 7,799 to 5,017 timepoints (an OUT edge from 700 to 950 steps down to 400 to 560) with the pairs within 5e-5 °C, and the linearity bench at ss_cold gave the same seven duties to five digits (deviation 0.11380 against 0.11376 °C, 36,004 timepoints against 55,508). But every slow-mode run stopped with "timestep too small" in an npn13G2 of the front end at the first comparator decision (55.7 us at tt), and so did two mismatch samples out of two in fast mode, at a later decision (40.6 and 105.7 us); with 1e-15 both samples run through. trtol=7, gmin=1e-11, trap integration and the npns' default self-heating each moved the stop or left it, and none removed it. chgtol=1e-13 stops fast mode at the first chopper swap, and reltol=3e-4 at the first comparator decision; trtol=7 alone changed nothing (the same 7,799 timepoints). Fix: none, every run keeps chgtol=1e-15. The ramps between edges take steps of up to 0.3 us in fast mode (4,269 timepoints against 5,017 at chgtol=1e-14, the pair 1.2e-4 °C apart) and 0.4 us in slow mode (9,196 against 16,306, 4e-5 °C apart). The startup bench, which ramps the supply, keeps 0.1 us steps: with 0.3 and 0.4 us its slow-mode run at ff_hot and -40 °C stopped with "timestep too small" 120 us into the start-up.
