@@ -194,9 +194,16 @@ Cases
        (typical deck at tt) moved V_SG of PB by +87 and -95 mV, V(RBE) off V(VBE) by up to
        +261 and -218 mV for 75 to 80 us, and the pair after the step down read 43.3 C against
        27.0 C.
-     - See the results below for the amplifier's change. A project row, supply_step, holds the
-       pair from the first rising edge after each step edge within 0.3 C of a settled pair at
-       the same supply, at every corner.
+     - The amplifier cell is turned over: the top sources are the chopped output mirror (p-channel
+       chopper switches), the folding sinks are biased from copies of the tail and top sources,
+       and the second stage is a p-channel device on VDD with an n-channel load on a diode of
+       its own. The Miller capacitor then ties each gate line to a node that follows VDD, and the
+       gate line's own capacitance is to VDD. The threshold ladder's units have one bend each
+       (51 kohm) and REF's 200 fF is split between the rails, so the thresholds follow a step
+       within 0.2 us. A project row, supply_step, holds the pair from the first rising edge
+       after each step edge within 0.3 C of a settled pair at the same supply, at every corner.
+       Cascode compensation through the top cascodes was tried first and made both loops
+       oscillate (doc/failures.md).
      - ``supply_step`` bench at every corner; ``stability`` for both loops' margins.
    * - R15
      - major
@@ -468,3 +475,11 @@ the bench named.
        at 0.743 and 0.737 V at -40 C, stack margin 137 mV, folding sinks 163 mV and cascodes 31 mV
        (PTAT) and 165 and 39 mV (I_BE).
      - ``signoff sim signoff/rieka_duty.toml linearity --corner ss_cold``
+   * - R14, T2, T4
+     - supply_step on the extracted front end, fast mode: 0.016 C at tt (3.3 V, step down first),
+       0.008 C at ss_cold (3.0 to 3.1 V and back) and 0.020 C at ff_hot (3.6 to 3.5 V and back),
+       against 24.9 C at tt before the change. Through the steps V(RBE) leaves V(VBE) by at most
+       4.1 mV, VDD - PG moves by at most 2.2 mV and VDD - PB by 1.1 mV. Each judged pair starts
+       0.49 to 0.85 us after its step edge ends; the step down at ss_cold delays its edge most.
+     - ``signoff sim signoff/rieka_duty.toml supply_step --corner tt`` (and ss_cold, ff_hot) at
+       commit bbf5b03

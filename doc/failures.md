@@ -52,7 +52,6 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **Every ngspice run took two threads.** The kit notes ask for `set num_threads=1` in every run, and no deck had it, so the kit's OSDI devices loaded on two threads: the typical deck at tt took 293 s of user time for 149 s of wall time (measured here with /usr/bin/time, eight runs sharing the cores). In CI, where eight runs shared eight cores, each run still got about one core, so the README's CPU table, read from each run's wall time, stayed close per bench, and the CI runs' user time (430 and 469 CPU-minutes) was the true total. Fix: `set num_threads=1` opens every deck's control section and the decks that tools/breakdown.py writes; the same run then took 189 s of user time, with the same pairs to 1e-6 of duty, and the next CI run took 396 CPU-minutes of user time against 469 (16 % less) in about the same per-bench wall times.
 - **Looser step control stopped the slow-mode start-up again.** Tried as the next lever on the cost of a reading, on the typical deck at tt (single-threaded, eight runs sharing the cores): the default chgtol (1e-14) cut the fast-mode reading from 189 s to 133 s (10,078 timepoints against 15,474, the same pairs to 1e-6 of duty), but the slow-mode start-up stopped with "timestep too small" at 234 us, in the comparator's latch as it decides the edge that releases OUT; a 1 us longest step (`tran 1u`) stopped at 119 us fast and 47 us slow; trtol=7 changed nothing; selft=0 on the extracted npns did not help (slow mode stopped at 346 us) and moved the duty by 3.3e-5 (0.013 °C). chgtol=1e-15 was brought in for a latch that settled wrong across one long step (comparator, above). Fix: none; the options stay, and the cost stays in signoff/pending.
 - **The first supply_step deck missed the rising edges it aimed at.** It ended each edge 0.5 us before the rising edge that the last period predicts. The lower threshold divides VDD, so the step itself moves that edge by the threshold's change over INT's slope. With the faster ladder the step up at tt ended 0.15 us after its rising edge, and the pair judged was the next one, 33 us later. The deck's first measure of the low phase also counted falling edges from t = 0, where OUT and VDD/2 cross once at the first point, so it took INT's slope from a high phase. Fix: the predicted edge is moved by the lower threshold's share of the step (INT at the last rising edge over the supply) over INT's slope in the last low phase, found from the last falling edge. A step down at ss_cold (3.1 V, -40 °C) delays the edge by 1.8 us, more than its 1 us edge and 0.5 us lead, and fired before the step began, so such a step now starts 0.1 us before the predicted edge and the pair starts later than 0.5 us after the edge. The post-script refuses a judged pair that starts more than 2 us after the edge.
-
 - **The whole circuit had no DC operating point, even from a settled state.** With INT and the latch nets held by `.ic` and every other node given as a nodeset from a settled transient (tt, 27 °C, extracted front end without its dummy npns), Newton, gmin and source stepping failed, and the transient operating point stopped with "timestep too small". Holding PB and the I_BE Miller node alone did not help. Holding PG and the PTAT amplifier's second-stage gate (Y, which the Miller node CMA follows at DC) did: Newton then finds the I_BE loop by itself, to 0.2 uV between RBE and VBE. Fix: bench/start.inc holds PG at VDD - 0.99 V and Y at VDD - 0.75 V (0.62 V before the amplifier's second stage became a p-channel device on VDD) with the latch nets and INT, and releases them at t = 0. The PTAT loop takes up what is left before the first rising edge. At ss_cold the held PG leaves the unit current 26 % low and at ff_hot 17 % high (typical deck at 27 C), and the two overlapping pairs of each run still agree within 4e-5 °C.
 - **The first start check read dV_BE across R_PTAT.** That drop is the PTAT loop's I R, not the npns' dV_BE, so with PG held it read 0.74 of (kT/q) ln 8 at ss_cold and stopped a good start. Fix: the check takes V(TA) - V(TB), the two npn sides.
 - **A `>` inside a `let` of the control section is a redirection.** The first check wrote files named after the rest of the line and failed on the expression. Fix: the comparisons use `lt`, `gt` and `and`.
