@@ -58,6 +58,15 @@ runs its corner's devices, passives and supply at its own temperatures.
 | ss_cold | slow | worst case | 3.0 V |
 | ff_hot | fast | best case | 3.6 V |
 
+The table and plots below were made on the first amplifier cells, whose gate lines did not follow
+the supply. On the present cells (CI run at 589602f, read from its run folders) the duty at 27 °C
+is 0.4358, the span 0.4132 to 0.4195, the deviation from the best-fit line 0.030 to 0.114 °C, the
+fast-mode frequency 21.7 to 34.2 kHz and the slow-mode one 2.81 to 4.39 kHz, slow less fast
+0.069 to 0.202 °C, the reading change from 3.0 to 3.6 V -0.087 to -0.002 °C and the supply
+current at tt 55.8 µA. A 100 mV supply step with a 1 µs edge moves the pair from the next rising
+edge by at most 0.020 °C (supply_step at the three corners). `make record` and `make datasheet`
+have not been run on the present cells.
+
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
 | duty cycle | 27 °C | 0.4321 | 0.4359 | 0.4382 | | extracted front end, CI run at 9212e55 (transfer) |
