@@ -483,3 +483,13 @@ the bench named.
        0.49 to 0.85 us after its step edge ends; the step down at ss_cold delays its edge most.
      - ``signoff sim signoff/rieka_duty.toml supply_step --corner tt`` (and ss_cold, ff_hot) at
        commit bbf5b03
+   * - R17, T3
+     - A fast-mode reading at tt costs 184 s of CPU on this machine against 328 s before (make
+       typical), 7,061 timepoints against 15,691, with the first rising edge at 26 us. An OUT edge
+       still costs about 975 steps rising and 730 falling, against about 600 aimed at: only the
+       charge tolerance moved it, and its default stops comparator decisions. The CI run at
+       589602f had used about 460 run-minutes in its first 70 minutes and had not ended when this
+       was written: not met, in signoff/pending. Its mismatch readings took 205 to 293 s each, and
+       the slow-mode start-up now gives its first edge 0.48 to 0.64 ms after 3.0 V (0.27 to 0.38 ms
+       on the first amplifiers), still under 1 ms.
+     - ``make typical`` under /usr/bin/time; the CI run at 589602f and the README's CPU table

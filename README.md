@@ -16,6 +16,15 @@ and chops the PTAT amplifier in its output mirror (Pertijs and Huijsing, *Precis
 section 7.3.5), so amplifier offset, mirror mismatch and npn ratio error cancel over each pair of
 periods.
 
+Both gate lines, PG of the unit array and PB of the I_BE converter and its copies, drive PMOS
+gates whose sources sit on VDD, so each follows the supply by itself. The amplifier's output
+mirror is made of its p-channel top sources, chopped by p-channel switches, and its second stage
+is a p-channel device on VDD with an n-channel load, so the Miller capacitor ties the gate line to
+a node that moves with VDD and the loops correct only what is left. A 100 mV supply step with a
+1 us edge moves the pair from the next rising edge of OUT by at most 0.02 °C (supply_step). The
+comparator's thresholds are taps of a resistor ladder from VDD, so the pair that contains a
+supply step or ripple is still disturbed; thresholds that ignore the supply are later work.
+
 ```
                  PG                                   EIGHT, ONE
   bias ──► amplifier (PTAT, chopped) ◄── INA, INB ── chopper ◄──► frontend ── COPY ──┐
@@ -86,38 +95,38 @@ therefore a rising edge, and a pair can start at it.
 
 ## Results
 
-Every whole-circuit row simulates the front end as drawn and extracted (capacitance only), with
-the other blocks as schematics and the estimated wire loads of circuit/wires.spice; signoff's
-status words read "met on the schematic" because those blocks are not drawn. "CI run" is
-`bash .ci/run` on a clean clone of main at commit 9212e55 ("The model of errors and noise: ..."),
-beside the shared folder so that the lock check ran. It ran `signoff run signoff/frontend.toml`
-(SIGNOFF PASS) and `signoff run signoff/rieka_duty.toml` at tt, ss_cold and ff_hot (SIGNOFF
-OPEN: spec 24 of 24, faults 4 of 5 with the no_ptat_miller_cap miss in signoff/pending), and
-exited 0 after 102.6 minutes and 524 CPU-minutes (CPU time below). Its circuit is the one of the
-CI run at 3d2a22c, and every figure of the earlier rows came out the same. A second run of
-`bash .ci/run`, on a clean clone of fcdadd2, where the model bench runs its readings side by
-side, exited 0 after 75.7 minutes and 438 CPU-minutes with the same verdicts and figures. "Line run" is
-`make line`. The pending list in signoff/pending holds every row that is not met.
+Every whole-circuit row simulates the front end as drawn and extracted (capacitance only, less
+its VSS-tied dummy npns), with the other blocks as schematics and the estimated wire loads of
+circuit/wires.spice; signoff's status words read "met on the schematic" because those blocks are
+not drawn. "CI run" is `bash .ci/run` on a clean clone of main at commit 589602f ("Reading line
+fitted again on the supply-following amplifiers"), beside the shared folder so that the lock
+check ran, with CI=true and under /usr/bin/time. Its `signoff run signoff/frontend.toml` ended
+SIGNOFF PASS. The figures below were read from its run folders as each bench finished; the
+verdict of `signoff run signoff/rieka_duty.toml` and the figures marked "not read" had not come
+when these notes were written. "Line run" is `make line` at bbf5b03, and "step runs" are
+`signoff sim` of the supply_step bench at tt, ss_cold and ff_hot at the same commit. The pending
+list in signoff/pending holds every row that is not met.
 
 | figure | specification | result | run |
 |---|---|---|---|
-| duty at 27 °C, tt | 0.38 to 0.50 | 0.4359 | CI run, transfer |
+| duty at 27 °C, tt | 0.38 to 0.50 | 0.4358 | CI run, transfer |
 | duty at 27 °C, extracted front end (function_drawn) | 0.38 to 0.50 | met at tt, ss_cold and ff_hot | CI run, frontend.toml |
-| span, 125 °C less -40 °C | 0.36 to 0.48 | 0.4133 (ss_cold), 0.4174 (tt), 0.4200 (ff_hot) | CI run, transfer |
-| deviation from the best-fit line, fast mode | at most 2.0 °C (stretch 1.0 °C) | 0.052 °C (tt), 0.113 °C (ss_cold), 0.044 °C (ff_hot) | CI run, linearity |
-| frequency, fast mode | 16 to 48 kHz | 21.7 to 34.1 kHz | CI run, speed |
-| frequency, slow mode | 2 to 6 kHz | 2.80 to 4.38 kHz | CI run, speed |
-| slow less fast reading | within 0.3 °C | 0.063 to 0.165 °C | CI run, speed |
-| pair-averaged mismatch error, mean and 3 sigma | within 1.5 °C | mean -0.023 °C, sigma 0.375 °C over 30 samples, -1.15 to +1.10 °C | CI run, mismatch |
-| the same, 200 samples (review case R7) | within 1.5 °C | mean -0.081 °C, sigma 0.465 °C, -1.474 to +1.313 °C | `make mismatch` at 78d82c3 |
-| reading change, 3.0 to 3.6 V | within 0.3 °C | 0.007 to 0.017 °C | CI run, supply |
-| supply current at tt | at most 80 uA | 46.0 uA | CI run, transfer |
-| first edge after 3.0 V (a rising edge), fast / slow | at most 1 ms | 0.062 to 0.108 ms / 0.274 to 0.382 ms | CI run, startup |
-| PTAT loop phase margin | at least 45° | 66.2 to 79.0° | CI run, stability |
-| I_BE loop phase margin | at least 45° | 72.0 to 84.4° | CI run, stability |
+| span, 125 °C less -40 °C | 0.36 to 0.48 | 0.4132 (ss_cold), 0.4173 (tt), 0.4195 (ff_hot) | CI run, linearity |
+| deviation from the best-fit line, fast mode | at most 2.0 °C (stretch 1.0 °C) | 0.058 °C (tt), 0.114 °C (ss_cold), 0.030 °C (ff_hot) | CI run, linearity |
+| frequency, fast mode | 16 to 48 kHz | 21.7 to 34.2 kHz | CI run, speed |
+| frequency, slow mode | 2 to 6 kHz | 2.81 to 4.39 kHz | CI run, speed |
+| slow less fast reading | within 0.3 °C | 0.069 to 0.202 °C | CI run, speed |
+| pair-averaged mismatch error, mean and 3 sigma | within 1.5 °C | mean +0.111 °C, sigma 0.433 °C over 30 samples, -1.187 to +1.409 °C | CI run, mismatch |
+| the same, 200 samples (review case R7) | within 1.5 °C | not run on the present amplifiers (signoff/pending); mean -0.081 °C, sigma 0.465 °C, -1.474 to +1.313 °C on the first ones | `make mismatch` at 78d82c3 |
+| reading change, 3.0 to 3.6 V | within 0.3 °C | -0.087 to -0.002 °C | CI run, supply |
+| supply current at tt | at most 80 uA | 55.8 uA | CI run, transfer |
+| first edge after 3.0 V (a rising edge), fast / slow | at most 1 ms | 0.062 to 0.103 ms / 0.484 to 0.639 ms at the five points read (ff_hot, -40 °C not read) | CI run, startup |
+| PTAT loop phase margin | at least 45° | 64.7 to 78.1° | CI run, stability |
+| I_BE loop phase margin | at least 45° | 67.0 to 75.4° | CI run, stability |
 | logic errors | 0 | 0 at every corner | CI run, logic |
-| model against transistors, fast mode, -40, 0, 40, 85 and 125 °C | at most 0.2 °C | 0.067 °C (tt), 0.055 °C (ss_cold), 0.067 °C (ff_hot), the model reading low | CI run, model |
-| pair resolution, fast mode, rms (stretch) | at most 0.02 °C | 0.031 to 0.033 °C, an estimate from .noise, not met | CI run, model |
+| model against transistors, fast mode, -40, 0, 40, 85 and 125 °C | at most 0.2 °C | not read | CI run, model |
+| pair resolution, fast mode, rms (stretch) | at most 0.02 °C | not read; 0.0319 °C at tt on the first amplifiers, an estimate from .noise | CI run, model |
+| pair after a 100 mV supply step with a 1 us edge, less a settled pair (project row) | within 0.3 °C | 0.016 °C (tt), 0.008 °C (ss_cold), 0.020 °C (ff_hot) | step runs; the CI run's not read |
 
 The project's own rows hold the first pair after power-up within 0.05 °C of a settled pair
 (-0.00005 to 0.00012 °C fast, -0.00004 to 0.00069 °C slow), I1 and I2 flat to 0.1 % over INT =
@@ -125,14 +134,19 @@ The project's own rows hold the first pair after power-up within 0.05 °C of a s
 dump follower's margin at 45° (64.4 to 65.4°) and its offset at 10 mV (0.19 to 0.20 mV), and the
 pair from the second rising edge after SPEED falls in a low phase within 0.3 °C of a settled
 slow-mode pair (0.00003 °C at tt; the pair from the first edge reads about 50 °C high, hence the
-rule at the SPEED pin). All are met in the CI run. doc/design_review.rst gives each case of the
-review and its run.
+rule at the SPEED pin). These figures are from the CI run at 9212e55, on the first amplifiers;
+in the CI run at 589602f the first pair after power-up lies -0.00019 to +0.00017 °C from a
+settled pair at the five start-up points read. doc/design_review.rst gives each case of the review and its run.
 
-The transfer bench also prints the review's headroom figures. At ss_cold and -40 °C the EIGHT and
-ONE lines sit at 0.74 V, and the front end's stack keeps at least 137 mV above V_DSsat. The
-amplifiers' folding sinks keep 75 mV or more and their NMOS cascodes 28 mV or more (ff_hot,
-outside the 40 ns break of each chopper swap). PB is back within 0.1 mV 1.2 to 1.8 us after a
-swap. The breakdown bench (DC, tt, 30 seeds, not in CI, `signoff sim` on the extracted front end)
+The linearity bench also prints the review's headroom and settling figures at its seven
+temperatures and every corner. At ss_cold and -40 °C the EIGHT and ONE lines sit at 0.74 V, and
+the front end's stack keeps at least 138 mV above V_DSsat. The amplifiers' folding sinks keep
+87 mV or more (ff_hot, outside the 40 ns break of each chopper swap). Their NMOS cascodes now
+keep over 1.2 V, since the output mirror moved to the top; the headroom of the p-channel output
+mirror and its cascodes is not printed yet. PB is back within 0.1 mV at most 1.3 us after a swap,
+with a kick of up to 1.2 mV (ff_hot). The total current I1 + I2 changes by 0.74 to 0.79 % over
+-40 to 125 °C (CI run).
+The breakdown bench (DC, tt, 30 seeds, not in CI, `signoff sim` on the extracted front end)
 puts the largest shares of the mismatch sigma in the sg13_hv PMOS (0.231 °C) and the sg13_hv
 NMOS (0.218 °C); each amplifier instance alone gives 0.083 °C (PTAT) and 0.141 °C (I_BE), and all
 together 0.445 °C. On the schematic the PMOS gave 0.321 °C: the extraction lists the front end's
@@ -160,7 +174,9 @@ reading at each crossing within 2.6 °C of the corner's temperature.
 
 ### Planted faults
 
-Each fault is a patch in tests/faults/ that the sign-off applies to a copy. In the CI run:
+Each fault is a patch in tests/faults/ that the sign-off applies to a copy. The figures are from
+the CI run at 9212e55, and for no_ptat_miller_cap from `signoff sim` of the stability bench on a
+patched copy at tt, ss_cold and ff_hot:
 
 | patch | slip | caught by |
 |---|---|---|
@@ -210,47 +226,47 @@ exist already.
 
 ### CPU time
 
-Every whole-circuit run ends at the fifth rising edge of OUT, that is after two pairs from the
-first rising edge, which comes once the loops have settled, and its post-script refuses a run
-whose two pairs differ by more than 0.01 °C. Every deck sets `set num_threads=1`, so each ngspice
-run takes one thread. The table gives each run's wall time, read from `rusage all` in its log
-(or from its log's file times where the deck has none), which is its CPU time while no more runs
-than cores share the machine. The rows down to function_drawn come from the CI run at 3d2a22c,
-whose benches are those of the CI run; the model rows come from the CI run, during 13 minutes of
-which three runs of `make model_linearity` shared the machine, so those are upper bounds.
+Every bench but startup starts from a DC operating point of the whole circuit. bench/start.inc
+holds INT between the thresholds and the state nets of the comparator, toggle, OUT hold and ready
+cell with `.ic`, together with the PTAT loop's gate line and its amplifier's second-stage gate,
+which Newton cannot find by itself; ngspice enforces these while it solves the operating point
+and releases them at t = 0. bench/started.inc pauses the transient at its first point, checks
+the latches at logic levels and the npns' dV_BE above 0.9 (kT/q) ln 8, and runs nothing more if
+they fail. A fast-mode run ends at the fourth rising edge of OUT, and its post-script refuses a
+run whose two overlapping pairs, from the first and the second rising edge, differ by more than
+0.005 °C. The ramps between edges take steps of up to 0.3 us (0.4 us in slow mode), and every
+deck sets `set num_threads=1`.
 
-| bench | runs in CI | CPU per run | CPU in all |
+On the typical deck at tt this takes a fast-mode reading from 15,691 timepoints to 7,061, with
+the first rising edge at 26 us instead of 159 us (1,191 timepoints before it instead of 7,146),
+and `make typical` from 328 s to 184 s of CPU on this machine (first amplifiers, /usr/bin/time).
+On the present amplifiers the reading takes 7,195 timepoints and 177 s. Each OUT edge still costs
+about 975 steps when it rises, where the chopper swaps, and 730 when it falls, nearly all of them
+within 2 ns of the edge at steps of 1 to 10 ps. Only the charge tolerance moved that count:
+chgtol=1e-14 brought it to 400 to 560 steps, but stopped comparator decisions in slow mode and in
+mismatch samples (doc/failures.md), so every run keeps 1e-15.
+
+The CI run at 589602f had been running for 70 minutes when these notes were written, and its
+model bench, the last supply_step and startup runs and the planted faults were still running, so
+its total is not known. The table gives each bench's runs as far as they had finished, by the
+wall time of each single-threaded run (its run folder's log less its deck), which overstates its
+CPU time, because the other work of this session kept up to ten runs on the eight cores for part
+of the run.
+
+| bench | runs | wall time per run | in all |
 |---|---|---|---|
-| transfer | 3, three fast-mode readings each | 541 to 562 s | 28 min |
-| linearity | 3, seven fast-mode readings each | 1248 to 1321 s | 64 min |
-| speed | 9, a fast-mode and a slow-mode reading each | 381 to 501 s | 64 min |
-| mismatch | 30, one fast-mode reading each | 143 to 267 s | 99 min |
-| supply | 6, two fast-mode readings each | 395 to 476 s | 43 min |
-| startup | 6, a fast and a slow start-up with two pairs each | 459 to 525 s | 49 min |
-| speedchange | 1 | 634 s | 11 min |
-| stability, logic, edge_charge, follower, mirrors_dc | 18 | 1 to 45 s | 8 min |
-| planted faults (stability and logic on patched copies) | 18 | 27 to 175 s | 22 min |
-| function_drawn (frontend.toml) | 3 | 181 to 208 s | 10 min |
-| model | 3, block runs at five temperatures (190 to 235 s of converters runs), the noise estimate, and five fast-mode readings (1229 to 1323 s) | 1633 to 1770 s | 85 min |
-| ratios, and the ptat_sink_unit_width fault on it | 6, the mirror block at five temperatures | 16 to 20 s | 2 min |
+| transfer (tt only) | 1 | 243 s | 4 min |
+| linearity, seven readings each | 3 | 1676 to 1722 s | 85 min |
+| speed, a fast and a slow reading each | 9 | 479 to 590 s | 78 min |
+| mismatch, one reading each | 30 | 205 to 293 s | 123 min |
+| supply, two readings each | 6 | 177 to 444 s | 38 min |
+| startup, a fast and a slow start-up each (supply ramp) | 6 | up to 1120 s | 108 min, one run unfinished |
+| stability, logic, edge_charge, follower, mirrors_dc, speedchange | 19 | 10 to 167 s | 19 min |
+| supply_step, model, ratios, planted faults | | not finished | |
 
-A fast-mode reading costs about 185 s of CPU at tt (transfer, three readings in 541 to 562 s in
-the CI run at 3d2a22c), and 143 to 267 s in the mismatch runs, against the 60 s aimed at. The
-whole of `.ci/run` took 524 CPU-minutes (its user time, read with /usr/bin/time) against 200,
-and 102.6 minutes on eight cores against 30, under the 120 minutes after which a CI run does not
-land. Both are not met and stand in signoff/pending. The sign-off starts the runs in the order
-of the rows, so the model bench, whose row comes last among the locked rows, started 46 minutes
-into the whole-circuit runs and then ran its five readings one after another for 27 to 30
-minutes with most cores idle. Since then the model bench runs its five readings side by side
-with its block runs (one ngspice thread each). In the second CI run, at fcdadd2, each corner's
-model bench took 10 minutes, and the whole of `.ci/run` 75.7 minutes and 438 CPU-minutes, with
-no other runs on the machine. A reading's timepoints (typical
-deck at tt) go 20 % to the first 20 us of supply ramp, 22 % to the I_BE loop's slew and the hold
-until READY, and 57 % to the four periods from the first rising edge of OUT, where each edge of
-OUT costs about 900 steps of a few picoseconds through the comparator, toggle and phase
-drivers. Looser step control (reltol, chgtol, a longer longest step) was tried and stops the
-slow-mode start-up (doc/failures.md); signoff/pending says what is left to try.
-
+The readings took 205 to 293 s each in this run against 184 s alone, so the machine was shared.
+By the figures read so far the whole of `.ci/run` needs about 500 run-minutes and over 80
+minutes on eight cores, against 200 CPU-minutes and 30 minutes; this stays in signoff/pending.
 ## Model
 
 model/ holds a model of the pair duty cycle in Python, whose parameters come from block runs at
