@@ -490,6 +490,6 @@ the bench named.
        charge tolerance moved it, and its default stops comparator decisions. The CI run at
        589602f had used about 460 run-minutes in its first 70 minutes and had not ended when this
        was written: not met, in signoff/pending. Its mismatch readings took 205 to 293 s each, and
-       the slow-mode start-up now gives its first edge 0.48 to 0.64 ms after 3.0 V (0.27 to 0.38 ms
+       the slow-mode start-up now gives its first edge 0.42 to 0.64 ms after 3.0 V (0.27 to 0.38 ms
        on the first amplifiers), still under 1 ms.
      - ``make typical`` under /usr/bin/time; the CI run at 589602f and the README's CPU table
