@@ -156,7 +156,8 @@ rphaseb phasebsrc phaseb 10k
 
 
 def settle_deck(head, netlist, state):
-    """A start-up transient of one state that writes every node at its end."""
+    """A start-up transient of one state that writes every node at its end. It runs 200 us: with the
+    p-channel second stage the I_BE loop at ss_cold is still slewing at 100 us (0.2 V from V_BE)."""
     return f"""* start-up of state {state}
 {head}
 {netlist}
@@ -168,7 +169,7 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save all
-tran 100n 100u 98u 100n
+tran 100n 200u 198u 100n
 wrdata nodes.txt all
 .endc
 .end
