@@ -101,9 +101,10 @@ circuit/wires.spice; signoff's status words read "met on the schematic" because 
 not drawn. "CI run" is `bash .ci/run` on a clean clone of main at commit 589602f ("Reading line
 fitted again on the supply-following amplifiers"), beside the shared folder so that the lock
 check ran, with CI=true and under /usr/bin/time. Its `signoff run signoff/frontend.toml` ended
-SIGNOFF PASS. The figures below were read from its run folders as each bench finished; the
-verdict of `signoff run signoff/rieka_duty.toml` and the figures marked "not read" had not come
-when these notes were written. "Line run" is `make line` at bbf5b03, and "step runs" are
+SIGNOFF PASS. Its spec check of signoff/rieka_duty.toml ended with 24 of 25 rows passed: the
+model bench stopped at ss_cold in its noise estimate after printing its agreement, which the
+commit after it mends (doc/failures.md) without a CI run of its own. The planted faults had not
+ended when these notes were written, so the verdict was not read. "Line run" is `make line` at bbf5b03, and "step runs" are
 `signoff sim` of the supply_step bench at tt, ss_cold and ff_hot at the same commit. The pending
 list in signoff/pending holds every row that is not met.
 
@@ -124,9 +125,9 @@ list in signoff/pending holds every row that is not met.
 | PTAT loop phase margin | at least 45° | 64.7 to 78.1° | CI run, stability |
 | I_BE loop phase margin | at least 45° | 67.0 to 75.4° | CI run, stability |
 | logic errors | 0 | 0 at every corner | CI run, logic |
-| model against transistors, fast mode, -40, 0, 40, 85 and 125 °C | at most 0.2 °C | not read | CI run, model |
-| pair resolution, fast mode, rms (stretch) | at most 0.02 °C | not read; 0.0319 °C at tt on the first amplifiers, an estimate from .noise | CI run, model |
-| pair after a 100 mV supply step with a 1 us edge, less a settled pair (project row) | within 0.3 °C | 0.016 °C (tt), 0.008 °C (ss_cold), 0.020 °C (ff_hot) | step runs; the CI run's not read |
+| model against transistors, fast mode, -40, 0, 40, 85 and 125 °C | at most 0.2 °C | 0.069 °C (tt), 0.055 °C (ss_cold), 0.071 °C (ff_hot); at ss_cold the bench then stopped in its noise estimate, mended at 0ab3f7f and not yet run in CI | CI run, model |
+| pair resolution, fast mode, rms (stretch) | at most 0.02 °C | 0.0319 °C (tt), 0.0313 °C (ff_hot), an estimate from .noise; ss_cold not measured (above) | CI run, model |
+| pair after a 100 mV supply step with a 1 us edge, less a settled pair (project row) | within 0.3 °C | 0.016 °C (tt), 0.008 °C (ss_cold), 0.020 °C (ff_hot) | step runs and CI run, supply_step (the same figures) |
 
 The project's own rows hold the first pair after power-up within 0.05 °C of a settled pair
 (-0.00005 to 0.00012 °C fast, -0.00004 to 0.00069 °C slow), I1 and I2 flat to 0.1 % over INT =
@@ -262,7 +263,7 @@ of the run.
 | supply, two readings each | 6 | 177 to 444 s | 38 min |
 | startup, a fast and a slow start-up each (supply ramp) | 6 | up to 1120 s | about 110 min |
 | stability, logic, edge_charge, follower, mirrors_dc, speedchange | 19 | 10 to 167 s | 19 min |
-| supply_step, model, ratios, planted faults | | not finished | |
+| supply_step, model, ratios, planted faults | | not finished when read | |
 
 The readings took 205 to 293 s each in this run against 184 s alone, so the machine was shared.
 By the figures read so far the whole of `.ci/run` needs about 500 run-minutes and over 80

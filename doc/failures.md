@@ -56,7 +56,7 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **The first start check read dV_BE across R_PTAT.** That drop is the PTAT loop's I R, not the npns' dV_BE, so with PG held it read 0.74 of (kT/q) ln 8 at ss_cold and stopped a good start. Fix: the check takes V(TA) - V(TB), the two npn sides.
 - **A `>` inside a `let` of the control section is a redirection.** The first check wrote files named after the rest of the line and failed on the expression. Fix: the comparisons use `lt`, `gt` and `and`.
 - **The default charge tolerance stops comparator decisions.** With a start from the operating point, chgtol=1e-14 cut a fast-mode reading at tt from 7,799 to 5,017 timepoints (an OUT edge from 700 to 950 steps down to 400 to 560) with the pairs within 5e-5 °C, and the linearity bench at ss_cold gave the same seven duties to five digits (deviation 0.11380 against 0.11376 °C, 36,004 timepoints against 55,508). But every slow-mode run stopped with "timestep too small" in an npn13G2 of the front end at the first comparator decision (55.7 us at tt), and so did two mismatch samples out of two in fast mode, at a later decision (40.6 and 105.7 us); with 1e-15 both samples run through. trtol=7, gmin=1e-11, trap integration and the npns' default self-heating each moved the stop or left it, and none removed it. chgtol=1e-13 stops fast mode at the first chopper swap, and reltol=3e-4 at the first comparator decision; trtol=7 alone changed nothing (the same 7,799 timepoints). Fix: none, every run keeps chgtol=1e-15. The ramps between edges take steps of up to 0.3 us in fast mode (7,061 timepoints against 7,799 at tt, and 4,269 against 5,017 at chgtol=1e-14 with the pair 1.2e-4 °C apart) and 0.4 us in slow mode (9,196 against 16,306, 4e-5 °C apart). The startup bench, which ramps the supply, keeps 0.1 us steps: with 0.3 and 0.4 us its slow-mode run at ff_hot and -40 °C stopped with "timestep too small" 120 us into the start-up.
-- **The noise estimate's operating point missed the I_BE loop at ss_cold.** On the turned-over amplifiers the converters' 100 us start-up, whose last point gives the nodesets, left V(RBE) 0.2 V below V(VBE) at ss_cold with PB still falling by 3.5 mV/us, so the operating point landed with the I_BE loop open (-0.648 V) and the model bench stopped at ss_cold, after its agreement figure (0.055 °C), in the CI run at 589602f. Fix: the start-up runs 200 us; at ss_cold the loop then sits within 2 uV, and the noise operating point closes both loops to 2 uV (the same decks run by hand).
+- **The noise estimate's operating point missed the I_BE loop at ss_cold.** On the turned-over amplifiers the converters' 100 us start-up, whose last point gives the nodesets, left V(RBE) 0.2 V below V(VBE) at ss_cold with PB still falling by 3.5 mV/us, so the operating point landed with the I_BE loop open (-0.648 V) and the model bench stopped at ss_cold, after its agreement figure (0.055 °C), in the CI run at 589602f. Fix: the start-up runs 200 us; at ss_cold the loop then sits within 2 uV, and the noise operating point closes both loops to 2 uV (the settle and noise decks of that run, run again here with the longer start-up).
 
 ## Drawn front end
 
