@@ -1,14 +1,15 @@
 * OPERATING POINT START
 * The oscillator has no DC solution with its comparator at a logic level, so Newton would land on
 * the balance point with every latch half open. These nets are held while the operating point is
-* solved and released at t = 0: INT inside the thresholds in a high phase, the comparator's
-* threshold select (Y low picks the upper tap), the toggle's master, the OUT hold released and the
-* ready latch set. Newton finds the I_BE loop by itself, but not the PTAT loop, so its gate line
-* and its amplifier's second-stage gate are held near their typical values too; the loop takes up
-* what is left within a few microseconds after release, ahead of the first rising edge.
+* solved and released at t = 0: INT inside the thresholds in a low phase, the comparator's
+* threshold select (Y high picks the lower tap), the toggle's slave, the OUT hold released and the
+* ready latch set. A low phase puts the first rising edge of OUT first, so no edge is spent ahead
+* of it. Newton finds the I_BE loop by itself, but not the PTAT loop, so its gate line and its
+* amplifier's second-stage gate are held near their typical values too; the loop takes up what is
+* left within a few microseconds after release, ahead of the first rising edge.
 .ic v(xdut.int)={0.5 * supply}
-.ic v(xdut.xcmp.y)=0
-.ic v(xdut.xtoggle.m1)={supply}
+.ic v(xdut.xcmp.y)={supply}
+.ic v(xdut.xtoggle.s1)=0
 .ic v(xdut.xphases.en)={supply}
 .ic v(xdut.xready.d)={supply}
 .ic v(xdut.pg)={supply - 0.99} v(xdut.xconv.xptat.y)={supply - 0.75}

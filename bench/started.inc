@@ -11,7 +11,7 @@ if $?tstep = 0
   set tstep = 0.3u
 end
 save v(vdd) v(dvbe_ideal) v($last)
-save v(xdut.xcmp.y) v(xdut.xcmp.yb) v(xdut.xtoggle.m1) v(xdut.xtoggle.m2)
+save v(xdut.xcmp.y) v(xdut.xcmp.yb) v(xdut.xtoggle.s1) v(xdut.xtoggle.s2)
 save v(xdut.xphases.en) v(xdut.xphases.enb) v(xdut.xready.d) v(xdut.xready.dn)
 save v(xdut.xconv.ta) v(xdut.xconv.tb)
 stop after 2
@@ -20,8 +20,8 @@ tran $tstep $tstop
 
 let high = 0.9 * v(vdd)[0]
 let low = 0.1 * v(vdd)[0]
-let latched = (v(xdut.xcmp.y)[0] lt low) and (v(xdut.xcmp.yb)[0] gt high)
-let latched = latched and (v(xdut.xtoggle.m1)[0] gt high) and (v(xdut.xtoggle.m2)[0] lt low)
+let latched = (v(xdut.xcmp.y)[0] gt high) and (v(xdut.xcmp.yb)[0] lt low)
+let latched = latched and (v(xdut.xtoggle.s1)[0] lt low) and (v(xdut.xtoggle.s2)[0] gt high)
 let latched = latched and (v(xdut.xphases.en)[0] gt high) and (v(xdut.xphases.enb)[0] lt low)
 let latched = latched and (v(xdut.xready.d)[0] gt high) and (v(xdut.xready.dn)[0] lt low)
 let share = abs(v(xdut.xconv.ta)[0] - v(xdut.xconv.tb)[0]) / v(dvbe_ideal)[0]
