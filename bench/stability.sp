@@ -65,8 +65,8 @@ option gshunt=1e-12
 
 * START
 * Only the first point of each transient is used, the operating point with the .ic nets held.
-* The release sweep must start near the loops' own solution, because from PG at supply - 0.99 V it
-* ends with the core switched off at ss_cold and -40 C. START_PG is therefore moved by a secant
+* The release sweep must start near the loops' own solution, because from PG at supply - 0.99 V
+* its first point does not converge at ss_cold and -40 C. START_PG is therefore moved by a secant
 * search until the PTAT amplifier's inputs agree within 1 mV, with a first step that assumes a
 * slope of -0.3. The stop stays in force for later analyses until it is deleted.
 let tries = 0
