@@ -219,9 +219,11 @@ Cases
      - Without its Miller capacitor the PTAT loop oscillates through the stability bench's
        start-up, the held levels are snapshots of the oscillation, and ``.ac`` finds no crossover,
        so the planted fault no_ptat_miller_cap ended in an error and was a listed miss.
-     - The stability bench starts its holds from levels averaged over the last 50 us of the
-       start-up and releases them in a DC sweep, the Miller nodes first, to the loops' own DC
-       solution, which no capacitor sets, so an unstable loop gets a margin too.
+     - The stability bench has no start-up transient. It starts from an operating point with PG
+       and the PTAT amplifier's second-stage gate held by ``.ic``, with PG moved until that
+       amplifier's inputs agree, and releases the holds in a DC sweep, the Miller nodes first, to
+       the loops' own DC solution, which no capacitor sets, so an unstable loop gets a margin too
+       and costs no more than a stable one.
      - ``stability`` bench on a copy patched with tests/faults/no_ptat_miller_cap.patch.
    * - R17, T3
      - major
@@ -457,9 +459,16 @@ the bench named.
        84.4 degrees at tt, ss_cold and ff_hot, -40 and 125 C. With the Miller capacitor left out
        every run ends normally, with the PTAT loop crossing at 1.0 to 1.4 MHz at -79.4 to -91.8
        degrees, so stability_ptat catches the fault at all six points. A faulty run costs 242 to
-       361 s against 62 to 104 s for a healthy one (several workers sharing the machine).
-     - ``stability`` at tt, ss_cold and ff_hot, also on a copy patched with
-       tests/faults/no_ptat_miller_cap.patch
+       361 s against 62 to 104 s for a healthy one (several workers sharing the machine). From
+       the operating point start every margin is that of the start-up transient to the printed
+       digit (PTAT 64.72 to 78.12 degrees, I_BE 67.02 to 75.44 degrees on the present amplifiers).
+       A healthy run takes 33 to 64 s of CPU against 47 to 80 s with the transient. Without the
+       Miller capacitor a run takes 36 to 70 s and the PTAT loop gives -70.2 to -82.6 degrees,
+       where the transient start took 724 and 550 s at tt and gave no margin at -40 C. With the
+       capacitor at half its width the PTAT margin is 23.8 to 45.8 degrees, below 45 degrees at
+       five points.
+     - ``stability`` at tt, ss_cold and ff_hot, also on copies patched with
+       tests/faults/no_ptat_miller_cap.patch and tests/faults/ptat_miller_cap_width.patch
    * - T1
      - From the operating point the latches stand at logic levels and the npns' dV_BE at 1.012
        (tt and ss_cold, 27 C) to 1.024 (mismatch samples) of (kT/q) ln 8. Typical deck at 27 C:
