@@ -39,17 +39,28 @@ def sensed_top():
 
 
 # CONVERTERS
-# The converters as in the macro, started from a supply ramp, then chopped through four periods
-# of fixed length, as the toggle and phase drivers would. The last two periods, one in each
-# chopper state, give the settled lines at the end of each phase and the charge of each swap.
-START = 100e-6
+# The converters as in the macro, from a DC operating point in chopper state a with PHASE low,
+# then chopped through two periods of fixed length, as the toggle and phase drivers would. The
+# two periods, one in each chopper state, give the settled lines at the end of each phase and the
+# charge of each swap. Later periods read the same to about 1e-5 C, so none is run.
+START = 30e-6  # lead-in in state a, in which the loops take up the released holds
 HIGH = 15e-6
 LOW = 15e-6
-PERIODS = 4
-EDGE = 2e-9
+PERIODS = 2
+EDGE = 2e-9  # slower edges move the switch charges and save no steps
 OVERLAP = 10e-9  # PHASE and STEER pairs both high
 BREAK = 40e-9  # CHOP pairs both low
 SETTLED = 2e-6  # averaging window at the end of each phase
+STEP = 100e-9  # longest step
+
+# Newton finds the I_BE loop by itself but not the PTAT loop, so PG and the PTAT amplifier's
+# second-stage gate are held through the operating point and released at t = 0, as in the
+# whole-circuit decks.
+HOLDS = ".ic v(pg)={vdd - 0.99} v(xconv.xptat.y)={vdd - 0.75}"
+
+# State a's discharge current at the end of the lead-in and of the last low phase must agree to
+# this share, about 0.005 C of reading, or the loops had not taken up the holds.
+START_AGREEMENT = 5e-5
 
 SENSED = ["v(xconv.ta)", "v(xconv.tb)", "v(xconv.sa)", "v(xconv.sb)", "v(xconv.rbe)", "v(xconv.vbe)",
           "i(v.xconv.vsense_one)", "i(v.xconv.vsense_copy)",
@@ -106,15 +117,16 @@ def converters_deck(head_text, cells, temperature):
 {at_temperature(head_text, temperature)}
 {cells}
 {sensed_top()}
-vdd vdd 0 pwl(0 0 20u {{vdd}})
+vdd vdd 0 {{vdd}}
 {chopped_neighbours()}
+{HOLDS}
 .option trtol=1
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save {" ".join(SENSED)}
-tran 10n {START + PERIODS * (HIGH + LOW):.9g} {START - HIGH - LOW:.9g} 100n
+tran 10n {START + PERIODS * (HIGH + LOW):.9g} 0 {STEP:.9g}
 rusage all
 wrdata converters.txt {" ".join(SENSED)}
 .endc
@@ -204,9 +216,16 @@ def converter_state(columns, period):
 
 
 def converters(path):
-    """Both chopper states from the last pair of the chopped run."""
+    """Both chopper states of the chopped run, once its start is shown to be sound."""
     columns = load_converters(path)
-    return [converter_state(columns, period) for period in (PERIODS - 2, PERIODS - 1)]
+    if abs(columns["v(xconv.rbe)"][0] - columns["v(xconv.vbe)"][0]) > breakdown.LOOP_LIMIT:
+        raise Failed("the I_BE loop is open at the operating point, which ngspice did not find")
+    states = [converter_state(columns, period) for period in (PERIODS - 2, PERIODS - 1)]
+    first = -average(columns, "i(eint)", START - SETTLED - GUARD, START - GUARD)
+    if abs(first / states[-1]["i2"] - 1) > START_AGREEMENT:
+        raise Failed(f"I2 in state a moved by {first / states[-1]['i2'] - 1:.3g} of itself from the first low phase "
+                     "to the last, so the converters had not settled from their operating point")
+    return states
 
 
 # MIRRORS

@@ -176,6 +176,30 @@ def test_a_missing_or_garbled_converters_run_fails(tmp_path):
         blocks.converters(tmp_path / "again.txt")
 
 
+def edited_table(path, name, rows, scale):
+    """A chopped run with one column scaled in the rows that `rows` picks from the time column."""
+    converters_table(path)
+    names = path.read_text().split("\n", 1)[0].split()
+    table = np.loadtxt(path, skiprows=1)
+    table[rows(table[:, 0]), names.index(name)] *= scale
+    np.savetxt(path, table, header=" ".join(names), comments="")
+    return path
+
+
+def test_a_run_that_had_not_settled_from_its_operating_point_fails(tmp_path):
+    path = edited_table(tmp_path / "converters.txt", "i(eint)", lambda time: time < blocks.START, 1.001)
+    with pytest.raises(Failed, match="settled"):
+        blocks.converters(path)
+    path = edited_table(tmp_path / "close.txt", "i(eint)", lambda time: time < blocks.START, 1.00001)
+    assert len(blocks.converters(path)) == 2
+
+
+def test_an_open_ibe_loop_at_the_operating_point_fails(tmp_path):
+    path = edited_table(tmp_path / "converters.txt", "v(xconv.rbe)", lambda time: time == 0, 4.5)
+    with pytest.raises(Failed, match="I_BE loop is open"):
+        blocks.converters(path)
+
+
 def test_a_garbled_block_result_fails(tmp_path):
     (tmp_path / "blocks.json").write_text('{"27": {"states": []}}')
     with pytest.raises(Failed):
