@@ -45,9 +45,10 @@ AC_FREQUENCY = 1e3
 
 SETTLE = 10e-6
 
-# The longest step of the timed ramps. Slow-mode ramps at a few mV/us otherwise take steps of a
-# microsecond, longer than the delays, and the crossing falls after the edge that it caused.
-DELAY_STEP = 20e-9
+# The longest step of the timed ramps, kept under the shortest delay (about 60 ns in fast mode).
+# Slow-mode ramps at a few mV/us otherwise take steps of a microsecond, longer than the delays,
+# and the crossing falls after the edge that it caused.
+DELAY_STEP = 50e-9
 
 # two 0.5u/0.45u steering gates and the 2u and 1u gates of an inverter on each phase line, in F
 STEERING_GATES = "10f"
