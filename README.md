@@ -289,7 +289,7 @@ dV_BE is taken at each temperature from the front end, never as dV_BE/T from one
 
 | block run | what it gives | file |
 |---|---|---|
-| the converters as in the macro, started from a supply ramp and chopped through four 15 us phases at fixed times, INT held at mid-supply through 10 kohm | V_BE, dV_BE, R_PTAT, R_BE, both loop errors, c, I1 and I2 at the end of each phase of the last pair, and the charge into INT at each edge of PHASE, with the swap's share from the charge of the COPY and RBE lines | model/blocks.py |
+| the converters as in the macro, from a DC operating point with the PTAT loop held, then a 30 us lead-in and two periods of 15 us phases at fixed times, INT held at mid-supply through 10 kohm | V_BE, dV_BE, R_PTAT, R_BE, both loop errors, c, I1 and I2 at the end of each phase of the pair, and the charge into INT at each edge of PHASE, with the swap's share from the charge of the COPY and RBE lines | model/blocks.py |
 | the mirrors with I_BE and the PTAT copy from stand-ins, one at a time, INT held at mid-supply | a1, b1, a2, b2 | model/blocks.py |
 | the comparator, toggle and phases cells on INT, driven through 20 kohm of rppd; the integrator, comparator and mirrors at INT for .ac | thresholds, delays to PHASE and OUT at the real slopes, the capacitance at INT in each phase | model/timing.py |
 | .noise of the converters and mirrors in each of the four states, and of the comparator at its lower threshold | the resolution estimate | model/noise.py |
@@ -310,6 +310,29 @@ transistors at every point and corner, and its frequency is 0.1 to 0.2 % low. Th
 estimate is 0.032 °C rms at tt, over the stretch row's 0.02 °C. Its largest terms are the PTAT
 amplifier's white noise (0.022 °C), the front end (0.014 °C), the mirrors (0.014 °C) and the
 comparator (0.011 °C).
+
+The block runs start from DC operating points. The converters run holds PG and the PTAT
+amplifier's second-stage gate with `.ic` through its operating point, as bench/start.inc does for
+the whole circuit, and chops two periods after a 30 us lead-in, where it used to chop four after a
+100 us start-up from a supply ramp. That takes it from 5,300 to 6,200 accepted timepoints to 2,100
+to 2,400 over the three corners and five temperatures. Each state of the noise estimate settles
+for 30 us from the same held operating point instead of 200 us from a supply ramp, and the timed
+ramps of model/timing.py take steps of up to 50 ns instead of 20 ns. Against the earlier block
+runs the model moved by at most 1.1e-5 °C at the five temperatures of tt, ss_cold and ff_hot, and
+the noise terms are the same to six digits. The five readings are unchanged, and the bench now
+takes these times (`signoff sim` under /usr/bin/time, user and system time, on a machine shared
+with other runs):
+
+| corner | agreement_c before | after | wall time before | after | CPU before | after |
+|---|---|---|---|---|---|---|
+| tt | 0.06928 °C | 0.06928 °C | 11.5 min | 8.3 min | 26.6 min | 22.8 min |
+| ss_cold | 0.05538 °C | 0.05537 °C | 13.7 min | 6.9 min | 28.0 min | 20.5 min |
+| ff_hot | 0.07108 °C | 0.07108 °C | 14.3 min | 6.0 min | 27.5 min | 16.2 min |
+
+CPU time on this machine rises with its load, and the unchanged readings make up most of each
+total, so the totals compare loosely. Started together at tt, the block runs and the noise
+estimate alone took 344 s of CPU against 554 s before (converters 134 s against 267 s, settling
+runs 26 s against 89 s, timed ramps 64 s against 82 s).
 
 `make model` at 27 °C in fast mode (budget run) reads 26.997 °C at a duty of 0.435751 and
 30.20 kHz. The budget starts from the ideal circuit on the front end's own V_BE, dV_BE and

@@ -74,3 +74,6 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **The first model read 0.12 to 0.16 °C high.** Its currents came from the converters with INT held at mid-supply, which match the whole circuit's to seven digits, and it used one capacitance at INT for both phases (model bench, tt, first run). A run of the whole circuit with a sensor at the mirrors' INT port showed why: each copy's own node, behind its steering switch and 50 kohm of rppd, rides on INT only in its own phase and on DUMP in the other, so INT carries 12 fF more in the low phase than in the high one (6.071 against 6.083 pF, tt). That lengthens the low phase by 0.2 % and moves the duty by about -5e-4 (-0.19 °C at 0 °C, tt). Fix: the timing block measures the capacitance at INT in each phase, and the model charges each phase on its own; the model then reads 0.01 to 0.07 °C low at every corner.
 - **The model bench stretched CI to 102.6 minutes.** The sign-off starts runs in the order of the rows, and model_agreement is the last locked row, so the model bench started 46 minutes into the whole-circuit runs and then ran its five fast-mode readings one after another, 27 to 30 minutes per corner with most cores idle (CI run at 9212e55). Fix: the five readings run side by side with the block runs, one single-threaded ngspice run each; the model bench at tt then took 7 minutes of wall time instead of 19, with the same figures.
 - **ngspice numbers its noise plots across analyses.** After two DC sweeps the spectra of the first noise analysis were in noise2, and `setplot noise1` failed. Fix: `setplot previous` right after the analysis, whose current plot is the integrated noise.
+- **A 15 us lead-in from the held operating point was too short.** The first converters run that started from an operating point, with PG and the PTAT amplifier's second-stage gate held as in bench/start.inc, began chopping 15 us after their release. The I_BE loop was still ringing then (59 uV between RBE and VBE at ss_cold and 125 °C), and state a's discharge current at the end of the lead-in stood 2.2e-4 (ss_cold, -40 °C) and 6.0e-5 (ff_hot, -40 °C) of itself away from the chopped one, so the model bench stopped at ff_hot on its start check. The pair still read within 1.2e-4 °C of the earlier four-period run from a supply ramp. Fix: a 30 us lead-in, after which the two currents agree within 5e-6 at all five temperatures at tt, ss_cold and ff_hot, and the model reads within 1.1e-5 °C of the earlier run.
+- **Slower drive edges saved nothing.** Converters runs with 4 and 8 ns edges on the PWL lines, against 2 ns, took 2,251 and 2,243 timepoints against 2,234 (ss_cold, -40 °C), since the short steps at each edge follow the switches and mirrors rather than the edge. The swap and edge charges moved by 30 to 90 %, 0.0004 and 0.0012 °C of reading. A 300 ns longest step instead of 100 ns cut the timepoints to 1,657 but the CPU time by about 12 %, and moved the I_BE loop error by 0.1 % and the reading by 2.8e-5 °C. Fix: none, the edges stay at 2 ns and the longest step at 100 ns.
+- **Block runs from a script of one's own found no MOS models.** ngspice started outside `signoff sim` reads no .spiceinit, so it loads none of the kit's OSDI models and stops with "Unable to find definition of model" on the first PSP device. Fix: such a script sets SPICE_USERINIT_DIR to the spice folder that `signoff sim` writes (build/signoff/rieka_duty.sim.BENCH/spice).
