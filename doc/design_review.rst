@@ -413,15 +413,14 @@ the bench named.
        200-sample run (R7, below) meets the row too, but only just.
      - CI run 2, mismatch bench
    * - R7
-     - Met, with 0.026 C to spare. ``make mismatch`` at commit 78d82c3 (200 samples at tt, fast
-       mode, extracted front end, reading line refitted on it) gives a mean of -0.081 C, a median
-       of -0.087 C and a sigma of 0.465 C, so mean - 3 sigma is -1.474 C and mean + 3 sigma
-       +1.313 C; single samples range from -1.30 to +1.07 C. The 30 fixed seeds of the row are
-       the first 30 of these and happen to be narrow (sigma 0.375 C against 0.465 C), so another
-       set of 30 seeds could well miss the row. The DC breakdown's total, 0.40 C, is lower than
-       the transient's 0.465 C. The largest share is the front end's PMOS unit sources
-       (0.32 C in the breakdown), so larger units, which change the drawn front end, are the next
-       step for margin.
+     - Met, with 0.10 C to spare, on the supply-following amplifiers and comparator. ``make
+       mismatch`` at commit 6238caf (200 samples at tt, fast mode, extracted front end) gives a
+       mean of -0.037 C and a sigma of 0.453 C, so mean - 3 sigma is -1.396 C and mean + 3 sigma
+       +1.323 C; single samples range from -1.51 to +0.94 C, and every sample passed its pair
+       check. On the first amplifiers (78d82c3) the same run gave a mean of -0.081 C and a sigma
+       of 0.465 C, 0.026 C inside the row. The largest share is still the front end's PMOS unit
+       sources (0.231 C in the breakdown on the extracted front end), so larger units, which
+       change the drawn front end, are the next step for margin.
      - ``make mismatch`` (runs/mismatch.csv, runs/mismatch_samples.csv)
    * - R9, S3
      - In CI run 2 the first output edge is a rising edge 0.062 to 0.108 ms (fast) and 0.274 to

@@ -58,9 +58,10 @@ commit it ran on (`+changes` where the work tree differed from it). `make crosse
 block's shortest bench at the crossed corners of bench/crossed.toml (ss at 3.0 V and 125 °C, ff at
 3.0 V and 125 °C, ff at 3.6 V and -40 °C, and ss and ff with the opposite passives), failures
 included. `make mismatch` also writes each sample's duty and error to runs/mismatch_samples.csv.
-At commit 78d82c3 (with edits to README.md and doc/failures.md alone not yet committed, set aside
-while the stamps were written) its 200 samples met the row with 0.026 °C to spare (the table below), while the
-row's 30 fixed seeds are narrower than the 200 (sigma 0.375 °C against 0.465 °C).
+At commit 6238caf, on the present cells, its 200 samples met the row with 0.10 °C to spare (the
+table below). That commit started each reading with INT at mid-supply, which later proved short
+of settling at two points of the sign-off (doc/failures.md), but every one of the 200 samples passed
+its own pair check, so each reading stands within 0.005 °C of a settled one.
 `make r5` repeats review case R5, and `make netlist` writes the cell netlists to
 build/netlist/. `make layout` draws the front end with Magic into
 build/layout/frontend.gds, and `make picture` draws doc/frontend.png from it with KLayout.
@@ -118,7 +119,7 @@ list in signoff/pending holds every row that is not met.
 | frequency, slow mode | 2 to 6 kHz | 2.81 to 4.39 kHz | CI run, speed |
 | slow less fast reading | within 0.3 °C | 0.069 to 0.202 °C | CI run, speed |
 | pair-averaged mismatch error, mean and 3 sigma | within 1.5 °C | mean +0.111 °C, sigma 0.433 °C over 30 samples, -1.187 to +1.409 °C | CI run, mismatch |
-| the same, 200 samples (review case R7) | within 1.5 °C | not run on the present amplifiers (signoff/pending); mean -0.081 °C, sigma 0.465 °C, -1.474 to +1.313 °C on the first ones | `make mismatch` at 78d82c3 |
+| the same, 200 samples (review case R7) | within 1.5 °C | mean -0.037 °C, sigma 0.453 °C, -1.396 to +1.323 °C | `make mismatch` at 6238caf |
 | reading change, 3.0 to 3.6 V | within 0.3 °C | -0.087 to -0.002 °C | CI run, supply |
 | supply current at tt | at most 80 uA | 55.8 uA | CI run, transfer |
 | first edge after 3.0 V (a rising edge), fast / slow | at most 1 ms | 0.062 to 0.103 ms / 0.420 to 0.639 ms | CI run, startup |

@@ -79,8 +79,8 @@ have not been run on the present cells.
 | reading change, 3.0 to 3.6 V | -40 and 125 °C | 0.007 | | 0.017 | °C | extracted front end, CI run at 9212e55 (supply) |
 | supply current | 3.3 V | | 46.0 | | µA | extracted front end, CI run at 9212e55 (transfer) |
 | supply current | -40 to 125 °C, each corner's supply | 35.9 | | 64.1 | µA | extracted front end, CI run at 9212e55 (model bench) |
-| reading error from mismatch, mean | tt, 200 samples | | -0.081 | | °C | extracted front end, make mismatch at 78d82c3 |
-| reading error from mismatch, mean ± 3σ | tt, 200 samples | -1.474 | | 1.313 | °C | extracted front end, make mismatch at 78d82c3 |
+| reading error from mismatch, mean | tt, 200 samples | | -0.037 | | °C | extracted front end, make mismatch at 6238caf |
+| reading error from mismatch, mean ± 3σ | tt, 200 samples | -1.396 | | 1.323 | °C | extracted front end, make mismatch at 6238caf |
 | first edge of OUT after VDD reaches 3.0 V, fast mode | -40 and 125 °C | 0.062 | | 0.108 | ms | extracted front end, CI run at 9212e55 (startup) |
 | first edge of OUT after VDD reaches 3.0 V, slow mode | -40 and 125 °C | 0.274 | | 0.382 | ms | extracted front end, CI run at 9212e55 (startup) |
 | first pair less a settled pair, fast mode | -40 and 125 °C | -0.00005 | | 0.00012 | °C | extracted front end, CI run at 9212e55 (startup) |
