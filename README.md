@@ -174,6 +174,12 @@ every crossed corner: PTAT margin 66.2 to 79.0°, I_BE margin 72.0 to 84.4°, no
 and I2 flat to 0.012 %, 1.72 fC per edge at most, follower margin 65.3° or more, and the typical
 reading at each crossing within 2.6 °C of the corner's temperature.
 
+Since then the stability bench starts from an operating point instead of its start-up transient.
+`signoff sim bench/crossed.toml stability` at e2eb50f meets both margins at nine of its ten
+points (PTAT 64.5 to 78.1°, I_BE 66.8 to 75.4°), but finds no operating point with ff devices,
+wcs passives, 3.6 V and -40 °C, so that point stands open in signoff/pending. The other benches
+of `make crossed` were not run again.
+
 ### Planted faults
 
 Each fault is a patch in tests/faults/ that the sign-off applies to a copy. The figures are from

@@ -56,6 +56,7 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **The first start check read dV_BE across R_PTAT.** That drop is the PTAT loop's I R, not the npns' dV_BE, so with PG held it read 0.74 of (kT/q) ln 8 at ss_cold and stopped a good start. Fix: the check takes V(TA) - V(TB), the two npn sides.
 - **A `>` inside a `let` of the control section is a redirection.** The first check wrote files named after the rest of the line and failed on the expression. Fix: the comparisons use `lt`, `gt` and `and`.
 - **The default charge tolerance stops comparator decisions.** With a start from the operating point, chgtol=1e-14 cut a fast-mode reading at tt from 7,799 to 5,017 timepoints (an OUT edge from 700 to 950 steps down to 400 to 560) with the pairs within 5e-5 °C, and the linearity bench at ss_cold gave the same seven duties to five digits (deviation 0.11380 against 0.11376 °C, 36,004 timepoints against 55,508). But every slow-mode run stopped with "timestep too small" in an npn13G2 of the front end at the first comparator decision (55.7 us at tt), and so did two mismatch samples out of two in fast mode, at a later decision (40.6 and 105.7 us); with 1e-15 both samples run through. trtol=7, gmin=1e-11, trap integration and the npns' default self-heating each moved the stop or left it, and none removed it. chgtol=1e-13 stops fast mode at the first chopper swap, and reltol=3e-4 at the first comparator decision; trtol=7 alone changed nothing (the same 7,799 timepoints). Fix: none, every run keeps chgtol=1e-15. The ramps between edges take steps of up to 0.3 us in fast mode (7,061 timepoints against 7,799 at tt, and 4,269 against 5,017 at chgtol=1e-14 with the pair 1.2e-4 °C apart) and 0.4 us in slow mode (9,196 against 16,306, 4e-5 °C apart). The startup bench, which ramps the supply, keeps 0.1 us steps: with 0.3 and 0.4 us its slow-mode run at ff_hot and -40 °C stopped with "timestep too small" 120 us into the start-up. Later runs on the first 27 us of the typical deck at tt, 0.3 us steps, narrowed the cause. The stop comes from the extracted capacitances on the inner nodes of the front end's rppd strings: with those 72 capacitors left out the run goes through both edges at 437 steps an edge, while leaving out the floating metal nets (or folding them into their neighbours), the capacitances of the signal nets or those of the cascode nodes changes nothing. No solver setting removed it: KLU, itl4 from 10 to 500 (6,500 iterations at the last point), abstol=1e-11, vntol=1e-5, gmin=1e-10, rshunt=1e9 and postsim=1 on the extracted resistors all stop at the same point, 0.1 us ahead of the first decision (trap did so at chgtol=1e-13), pivrel=1e-2 loses the operating point, and maxord=1 runs through at 2,636 steps an edge. With the front end's rppd units swapped for plain 10.9 kohm resistors, every extracted capacitor kept, the run goes through at 436 steps an edge, so the stop lies in the kit's resistor model with capacitance on its terminals. Neither its own parasitic capacitors (c1=c2=0), nor its thermal node, thermal conductance or depletion potential change it. A slow-mode start-up with 0.2 us steps stopped the same way at ff_hot and -40 °C, 1.65 ms in. The schematic front end runs through with chgtol=1e-14.
+- **The stability bench's operating point start fails at one crossed point.** `signoff sim bench/crossed.toml stability` at e2eb50f met both margins at nine of its ten points, but with ff devices, wcs passives, 3.6 V and -40 °C the held operating point failed gmin and source stepping and the transient fallback, and the release sweep then stopped at 29 V with timestep too small in a front-end npn13G2. The bench reported no margin there. The start-up transient it replaced had met that point. Fix: none yet; the point stays open in signoff/pending.
 - **A start at mid-supply in a low phase left the first pair unsettled.** Started low, a reading saves its first falling edge, but with INT held at half the supply the first rising edge came 6 to 10 us after release. The CI run at 124fd6b stopped on the pair check twice: 0.0052 °C between the first two pairs of the drawn front end's typical run at ff_hot and 27 °C (first edge at 7.6 us) and 0.0080 °C in the fast reading of the speed bench at tt and 125 °C (6.2 us). Fix: INT starts at 0.6 of the supply, just under the upper threshold, so a whole low phase passes first. At ff_hot and 27 °C the first edge then comes at 14.4 us and the pairs agree within 0.00004 °C.
 - **The noise estimate's operating point missed the I_BE loop at ss_cold.** On the turned-over amplifiers the converters' 100 us start-up, whose last point gives the nodesets, left V(RBE) 0.2 V below V(VBE) at ss_cold with PB still falling by 3.5 mV/us, so the operating point landed with the I_BE loop open (-0.648 V) and the model bench stopped at ss_cold, after its agreement figure (0.055 °C), in the CI run at 589602f. Fix: the start-up runs 200 us; at ss_cold the loop then sits within 2 uV, and the noise operating point closes both loops to 2 uV (the settle and noise decks of that run, run again here with the longer start-up).
 - **The stability bench's start-up transient made the planted fault ten times dearer than a clean run.** Without the PTAT Miller capacitor the loop oscillates through the whole 200 us start-up, so a faulty run took 491 to 671 s of CPU in the CI run at 589602f, and 724 and 550 s at tt here (-40 and 125 °C) against 47 to 80 s for a clean run. At tt and -40 °C that faulty run also gave no margin, because the release sweep's first point failed gmin and source stepping and landed with CMA at 3.29 V. Fix: the bench starts from the transient operating point with PG and Y held by `.ic` and the holds open. Three traps were met on the way, all at ss_cold and -40 °C. With PG at VDD - 0.99 V (2.01 V, against 1.971 V at rest) the release sweep did not find the loops' solution: after a reset its first point failed gmin and source stepping and the transient operating point, and the sweep ended with the I_BE loop open (RBE 0.49 to 0.54 V below VBE) with or without nodesets on PG and Y (with them and a sweep from 12 V the first point had not converged after 20 minutes). Without the reset the sweep ended on the core's low-current solution (PG at 2.28 V, dV_BE at 1 % of (kT/q) ln 8). PG is therefore moved between operating points by a secant search until the PTAT amplifier's inputs agree within 1 mV, which takes two or three operating points of about 6 s each. From that start the sweep still ended at zero current (PG at 2.97 V) after a reset without nodesets, and on the low-current solution without a reset, so it runs after a reset with nodesets on PG and Y. The `stop after 2` that ends each start also stays in force for later analyses, and the first sweep stopped after two points, so it is deleted after each start. The six margins are now those of the transient start to the printed digit (PTAT 64.72 to 78.12°, I_BE 67.02 to 75.44°), a clean run takes 33 to 64 s of CPU, and without the Miller capacitor a run takes 36 to 70 s and the PTAT loop gives -70.2 to -82.6° at all six points. The eight .ac runs, each with its own operating point from scratch, are now most of a run's cost.
