@@ -492,12 +492,14 @@ the bench named.
      - ``signoff sim signoff/rieka_duty.toml supply_step --corner tt`` (and ss_cold, ff_hot) at
        commit bbf5b03
    * - R17, T3
-     - A fast-mode reading at tt costs 184 s of CPU on this machine against 328 s before (make
-       typical), 7,061 timepoints against 15,691, with the first rising edge at 26 us. An OUT edge
-       still costs about 975 steps rising and 730 falling, against about 600 aimed at: only the
-       charge tolerance moved it, and its default stops comparator decisions. The CI run at
-       589602f had used about 460 run-minutes in its first 70 minutes and had not ended when this
-       was written: not met, in signoff/pending. Its mismatch readings took 205 to 293 s each, and
-       the slow-mode start-up now gives its first edge 0.42 to 0.64 ms after 3.0 V (0.27 to 0.38 ms
-       on the first amplifiers), still under 1 ms.
-     - ``make typical`` under /usr/bin/time; the CI run at 589602f and the README's CPU table
+     - The CI run at bd99317 ends SIGNOFF PASS for both configurations in 61.4 minutes and 345
+       CPU-minutes on eight cores, against 30 minutes and 200 CPU-minutes: not met, in
+       signoff/pending. A 200-sample mismatch run shared four of its cores for its first 35
+       minutes. A fast-mode reading at tt now takes about 120 s and 6,387 timepoints (184 s and
+       7,061 with the first operating point start): it starts in a low phase, which saves an
+       edge, and solves with KLU. The planted faults took 277 s against about 33 minutes, since
+       the stability bench starts from an operating point, and the model bench 6 to 8 minutes a
+       corner against 11.5 to 14.3. An OUT edge still costs about 780 steps against about 600:
+       only the charge tolerance moves it, and with its default the kit's resistor model stops
+       runs ahead of comparator decisions when the extracted capacitance sits on its terminals.
+     - The CI run at bd99317 and the README's CPU table; ``make typical``

@@ -99,22 +99,19 @@ therefore a rising edge, and a pair can start at it.
 Every whole-circuit row simulates the front end as drawn and extracted (capacitance only, less
 its VSS-tied dummy npns), with the other blocks as schematics and the estimated wire loads of
 circuit/wires.spice; signoff's status words read "met on the schematic" because those blocks are
-not drawn. "CI run" is `bash .ci/run` on a clean clone of main at commit 589602f ("Reading line
-fitted again on the supply-following amplifiers"), beside the shared folder so that the lock
-check ran, with CI=true and under /usr/bin/time. Its `signoff run signoff/frontend.toml` ended
-SIGNOFF PASS. Its spec check of signoff/rieka_duty.toml ended with 24 of 25 rows passed: the
-model bench stopped at ss_cold in its noise estimate after printing its agreement, which the
-commit after it mends (doc/failures.md) without a CI run of its own. The planted faults had not
-ended when these notes were written, so the verdict was not read. "Line run" is `make line` at bbf5b03, and "step runs" are
-`signoff sim` of the supply_step bench at tt, ss_cold and ff_hot at the same commit. The pending
-list in signoff/pending holds every row that is not met.
+not drawn. "CI run" is `bash .ci/run` on a clean clone of main at commit bd99317 ("Failures: the
+mid-supply start in a low phase"), beside the shared folder so that the lock check ran, with
+CI=true and under /usr/bin/time. It exited 0, with SIGNOFF PASS for signoff/frontend.toml and
+for signoff/rieka_duty.toml (25 of 25 rows, 5 of 5 planted faults). "Line run" is `make line` at
+bbf5b03, and "step runs" are `signoff sim` of the supply_step bench at tt, ss_cold and ff_hot at
+the same commit. signoff/pending holds every row that is not met.
 
 | figure | specification | result | run |
 |---|---|---|---|
 | duty at 27 °C, tt | 0.38 to 0.50 | 0.4358 | CI run, transfer |
 | duty at 27 °C, extracted front end (function_drawn) | 0.38 to 0.50 | met at tt, ss_cold and ff_hot | CI run, frontend.toml |
 | span, 125 °C less -40 °C | 0.36 to 0.48 | 0.4132 (ss_cold), 0.4173 (tt), 0.4195 (ff_hot) | CI run, linearity |
-| deviation from the best-fit line, fast mode | at most 2.0 °C (stretch 1.0 °C) | 0.058 °C (tt), 0.114 °C (ss_cold), 0.030 °C (ff_hot) | CI run, linearity |
+| deviation from the best-fit line, fast mode | at most 2.0 °C (stretch 1.0 °C) | 0.058 °C (tt), 0.114 °C (ss_cold), 0.031 °C (ff_hot) | CI run, linearity |
 | frequency, fast mode | 16 to 48 kHz | 21.7 to 34.2 kHz | CI run, speed |
 | frequency, slow mode | 2 to 6 kHz | 2.81 to 4.39 kHz | CI run, speed |
 | slow less fast reading | within 0.3 °C | 0.069 to 0.202 °C | CI run, speed |
@@ -126,8 +123,8 @@ list in signoff/pending holds every row that is not met.
 | PTAT loop phase margin | at least 45° | 64.7 to 78.1° | CI run, stability |
 | I_BE loop phase margin | at least 45° | 67.0 to 75.4° | CI run, stability |
 | logic errors | 0 | 0 at every corner | CI run, logic |
-| model against transistors, fast mode, -40, 0, 40, 85 and 125 °C | at most 0.2 °C | 0.069 °C (tt), 0.055 °C (ss_cold), 0.071 °C (ff_hot); at ss_cold the bench then stopped in its noise estimate, mended at 0ab3f7f and not yet run in CI | CI run, model |
-| pair resolution, fast mode, rms (stretch) | at most 0.02 °C | 0.0319 °C (tt), 0.0313 °C (ff_hot), an estimate from .noise; ss_cold not measured (above) | CI run, model |
+| model against transistors, fast mode, -40, 0, 40, 85 and 125 °C | at most 0.2 °C | 0.069 °C (tt), 0.055 °C (ss_cold), 0.071 °C (ff_hot) | CI run, model |
+| pair resolution, fast mode, rms (stretch) | at most 0.02 °C | 0.0319 °C (tt), 0.0328 °C (ss_cold), 0.0313 °C (ff_hot), an estimate from .noise | CI run, model |
 | pair after a 100 mV supply step with a 1 us edge, less a settled pair (project row) | within 0.3 °C | 0.016 °C (tt), 0.008 °C (ss_cold), 0.020 °C (ff_hot) | step runs and CI run, supply_step (the same figures) |
 
 The project's own rows hold the first pair after power-up within 0.05 °C of a settled pair
@@ -137,8 +134,9 @@ dump follower's margin at 45° (64.4 to 65.4°) and its offset at 10 mV (0.19 to
 pair from the second rising edge after SPEED falls in a low phase within 0.3 °C of a settled
 slow-mode pair (0.00003 °C at tt; the pair from the first edge reads about 50 °C high, hence the
 rule at the SPEED pin). These figures are from the CI run at 9212e55, on the first amplifiers;
-in the CI run at 589602f the first pair after power-up lies -0.00019 to +0.00017 °C from a
-settled pair at the six start-up points. doc/design_review.rst gives each case of the review and its run.
+in the CI run at bd99317 the first pair after power-up lies -0.00022 to +0.00006 °C (fast) and
+-0.00127 to +0.00013 °C (slow) from a settled pair at the six start-up points, and the pair after
+the SPEED change -0.00001 °C. doc/design_review.rst gives each case of the review and its run.
 
 The linearity bench also prints the review's headroom and settling figures at its seven
 temperatures and every corner. At ss_cold and -40 °C the EIGHT and ONE lines sit at 0.74 V, and
@@ -183,17 +181,16 @@ of `make crossed` were not run again.
 ### Planted faults
 
 Each fault is a patch in tests/faults/ that the sign-off applies to a copy. The figures are from
-the CI run at 9212e55, and for no_ptat_miller_cap from `signoff sim` of the stability bench on a
-patched copy at tt, ss_cold and ff_hot:
+the CI run at bd99317, where the five took 277 s together:
 
 | patch | slip | caught by |
 |---|---|---|
-| ptat_miller_cap_width | the PTAT Miller capacitor entered at half its width | stability_ptat, 27.5° at worst, 5 of 6 points below 45° |
+| ptat_miller_cap_width | the PTAT Miller capacitor entered at half its width | stability_ptat, 23.8° at worst, 5 of 6 points below 45° |
 | toggle_falling_edge | swapped clock phases in the toggle flip-flop | logic, 9 errors at every corner |
 | ptat_sink_unit_width | one unit of the 3 I_PTAT/16 sink copy entered 4 um wide instead of 5 um | mirror_ratios on the model's mirror block, 7.08 to 7.09 % at every corner |
 | chop_tap | CHOP taken from the undelayed tap | logic, 4 gap errors at every corner |
 | npn_on_side_b | one side-A npn lifted to the TB line in the layout script | LVS of signoff/frontend.toml |
-| no_ptat_miller_cap | the PTAT Miller capacitor left out | stability_ptat, -79.4 to -91.8° at the six points: the bench measures each loop at its own DC solution, which an oscillating loop shares with a stable one |
+| no_ptat_miller_cap | the PTAT Miller capacitor left out | stability_ptat, -70.2 to -82.6° at the six points: the bench measures each loop at its own DC solution, which an oscillating loop shares with a stable one |
 
 ### Drawn front end
 
@@ -235,46 +232,53 @@ exist already.
 ### CPU time
 
 Every bench but startup starts from a DC operating point of the whole circuit. bench/start.inc
-holds INT between the thresholds and the state nets of the comparator, toggle, OUT hold and ready
-cell with `.ic`, together with the PTAT loop's gate line and its amplifier's second-stage gate,
-which Newton cannot find by itself; ngspice enforces these while it solves the operating point
-and releases them at t = 0. bench/started.inc pauses the transient at its first point, checks
-the latches at logic levels and the npns' dV_BE above 0.9 (kT/q) ln 8, and runs nothing more if
-they fail. A fast-mode run ends at the fourth rising edge of OUT, and its post-script refuses a
-run whose two overlapping pairs, from the first and the second rising edge, differ by more than
-0.005 °C. The ramps between edges take steps of up to 0.3 us (0.4 us in slow mode), and every
-deck sets `set num_threads=1`.
+holds INT just under the upper threshold at the start of a low phase and the state nets of the
+comparator, toggle, OUT hold and ready cell with `.ic`, together with the PTAT loop's gate line and
+its amplifier's second-stage gate, which Newton cannot find by itself; ngspice enforces these
+while it solves the operating point and releases them at t = 0. bench/started.inc pauses the
+transient at its first point, checks the latches at logic levels and the npns' dV_BE above
+0.9 (kT/q) ln 8, and runs nothing more if they fail. The first edge of a reading is then a rising
+edge, a whole low phase after release. A fast-mode run ends at the fourth rising edge of OUT, and
+its post-script refuses a run whose two overlapping pairs, from the first and the second rising
+edge, differ by more than 0.005 °C. The ramps between edges take steps of up to 0.3 us (0.4 us in
+slow mode), the whole-circuit decks solve with KLU (bench/pins.inc), and every deck sets
+`set num_threads=1`. The stability bench and the model's block runs start from held operating
+points as well, so a planted oscillation costs no more than a stable loop.
 
-On the typical deck at tt this takes a fast-mode reading from 15,691 timepoints to 7,061, with
-the first rising edge at 26 us instead of 159 us (1,191 timepoints before it instead of 7,146),
-and `make typical` from 328 s to 184 s of CPU on this machine (first amplifiers, /usr/bin/time).
-On the present amplifiers the reading takes 7,195 timepoints and 177 s. Each OUT edge still costs
-about 975 steps when it rises, where the chopper swaps, and 730 when it falls, nearly all of them
-within 2 ns of the edge at steps of 1 to 10 ps. Only the charge tolerance moved that count:
-chgtol=1e-14 brought it to 400 to 560 steps, but stopped comparator decisions in slow mode and in
-mismatch samples (doc/failures.md), so every run keeps 1e-15.
+On the typical deck at tt a fast-mode reading takes 6,387 timepoints against 15,691 before these
+changes and 7,195 with the start at a high phase, and `make typical` about 120 s against 328 s
+and 192 s (ngspice's analysis time, which counts elapsed time, on an otherwise idle machine). KLU
+alone took the reading from 171 s to 120 s at the same timepoints. Each OUT edge still costs about
+780 steps, nearly all within 2 ns of the edge at steps of 1 to 10 ps. Only the charge tolerance
+moved that count: chgtol=1e-14 brings it to about 440, but stops runs with "timestep too small"
+ahead of comparator decisions, through the kit's resistor model with the extracted capacitance of
+the front end's rppd strings on its terminals (doc/failures.md), so every run keeps 1e-15.
 
-The CI run at 589602f had been running for 70 minutes when these notes were written, and its
-model bench, the last supply_step and startup runs and the planted faults were still running, so
-its total is not known. The table gives each bench's runs as far as they had finished, by the
-wall time of each single-threaded run (its run folder's log less its deck), which overstates its
-CPU time, because the other work of this session kept up to ten runs on the eight cores for part
-of the run.
+The CI run at bd99317 took 61.4 minutes and 345 CPU-minutes of user time on eight cores. For its
+first 35 minutes a 200-sample `make mismatch` held four of the cores, so its times are long. The
+table gives each bench's runs by the wall time of each single-threaded run (its folder's log less
+its deck; for the model bench, whose five readings run side by side inside it, the command's
+wall time).
 
 | bench | runs | wall time per run | in all |
 |---|---|---|---|
-| transfer (tt only) | 1 | 243 s | 4 min |
-| linearity, seven readings each | 3 | 1676 to 1722 s | 85 min |
-| speed, a fast and a slow reading each | 9 | 479 to 590 s | 78 min |
-| mismatch, one reading each | 30 | 205 to 293 s | 123 min |
-| supply, two readings each | 6 | 177 to 444 s | 38 min |
-| startup, a fast and a slow start-up each (supply ramp) | 6 | up to 1120 s | about 110 min |
-| stability, logic, edge_charge, follower, mirrors_dc, speedchange | 19 | 10 to 167 s | 19 min |
-| supply_step, model, ratios, planted faults | | not finished when read | |
+| transfer (tt only) | 1 | 147 s | 2.5 min |
+| linearity, seven readings each | 3 | 1099 to 1183 s | 57 min |
+| speed, a fast and a slow reading each | 9 | 320 to 394 s | 53 min |
+| mismatch, one reading each | 30 | 137 to 194 s | 85 min |
+| supply, two readings each | 6 | 304 to 409 s | 35 min |
+| startup, a fast and a slow start-up each (supply ramp, 0.1 us steps) | 6 | 800 to 1061 s | 96 min |
+| supply_step, a step and a step back each | 3 | 393 to 479 s | 22 min |
+| speedchange | 1 | 488 s | 8 min |
+| model, block runs and five readings each | 3 | 522 to 699 s | 31 min, its decks 85 run-minutes |
+| stability, logic, edge_charge, follower, mirrors_dc, ratios | 21 | 4 to 117 s | 16 min |
+| planted faults (stability, logic, ratios) | 21 | 26 to 131 s | 29 min |
 
-The readings took 205 to 293 s each in this run against 184 s alone, so the machine was shared.
-By the figures read so far the whole of `.ci/run` needs about 500 run-minutes and over 80
-minutes on eight cores, against 200 CPU-minutes and 30 minutes; this stays in signoff/pending.
+The 200 CPU-minutes and 30 minutes are not met, and this stays in signoff/pending. Startup,
+mismatch, linearity and speed are four fifths of the work: readings of about two minutes each,
+seven OUT edges a reading, and the start-up bench's 0.1 us steps, which the resistor model's stop
+keeps from growing.
+
 ## Model
 
 model/ holds a model of the pair duty cycle in Python, whose parameters come from block runs at

@@ -58,14 +58,17 @@ runs its corner's devices, passives and supply at its own temperatures.
 | ss_cold | slow | worst case | 3.0 V |
 | ff_hot | fast | best case | 3.6 V |
 
-The table and plots below were made on the first amplifier cells, whose gate lines did not follow
-the supply. On the present cells (CI run at 589602f, read from its run folders) the duty at 27 °C
-is 0.4358, the span 0.4132 to 0.4195, the deviation from the best-fit line 0.030 to 0.114 °C, the
-fast-mode frequency 21.7 to 34.2 kHz and the slow-mode one 2.81 to 4.39 kHz, slow less fast
-0.069 to 0.202 °C, the reading change from 3.0 to 3.6 V -0.087 to -0.002 °C and the supply
-current at tt 55.8 µA. A 100 mV supply step with a 1 µs edge moves the pair from the next rising
-edge by at most 0.020 °C (supply_step at the three corners). `make record` and `make datasheet`
-have not been run on the present cells.
+The table below was made on the first amplifier cells, whose gate lines did not follow the
+supply; the plots come from the present cells (`make record` on the CI run at bd99317 and
+`make datasheet`, with the mismatch histogram from the 200 samples of `make mismatch` at 6238caf
+and the model's lines from runs/model_linearity.csv as each plot names). On the present cells
+the CI run gives a duty at 27 °C of 0.4358, a span of 0.4132 to 0.4195, a deviation from the
+best-fit line of 0.031 to 0.114 °C, a fast-mode frequency of 21.7 to 34.2 kHz and a slow-mode
+one of 2.81 to 4.39 kHz, slow less fast 0.069 to 0.202 °C, a reading change from 3.0 to 3.6 V of
+-0.087 to -0.002 °C and a supply current at tt of 55.8 µA. A 100 mV supply step with a 1 µs
+edge moves the pair from the next rising edge by at most 0.020 °C (supply_step at the three
+corners), and the mismatch error over 200 samples has a mean of -0.037 °C and a sigma of
+0.453 °C.
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
