@@ -146,28 +146,6 @@ def comparator_term(frequency, density, duty, span, pair_time):
 
 
 # DECKS
-def settle_deck(head, netlist, state):
-    """A transient of one state from the converters' held operating point, whose last point gives
-    the nodesets of the noise operating point."""
-    return f"""* settling of state {state}
-{head}
-{netlist}
-vdd vdd 0 {{vdd}}
-{breakdown.neighbours(state)}
-{blocks.HOLDS}
-.option trtol=1
-.control
-set num_threads=1
-set wr_vecnames
-set wr_singlescale
-save all
-tran 100n {SETTLE:.9g} {SETTLE - 2e-6:.9g} 100n
-wrdata nodes.txt all
-.endc
-.end
-"""
-
-
 def quiet_neighbours(state):
     """breakdown's neighbours with silent bench resistors, an AC probe in series with the INT hold,
     and a sensor in the comparator's bias line."""
@@ -261,7 +239,7 @@ def printed(text, name):
 def converter_run(folder, head, netlist, state):
     """(INT current, comparator bias current, {device: (frequency, current noise in A/sqrt(Hz))})."""
     (folder / "nodes.txt").unlink(missing_ok=True)
-    breakdown.ngspice(settle_deck(head, netlist, state), folder, f"settle_{state}")
+    breakdown.ngspice(breakdown.settle_deck(head, netlist, state, blocks.HOLDS, SETTLE), folder, f"settle_{state}")
     nodeset = breakdown.nodesets(folder / "nodes.txt")
     (folder / f"{state}.raw").unlink(missing_ok=True)
     text = breakdown.ngspice(converter_deck(head, netlist, state, nodeset), folder, f"noise_{state}")

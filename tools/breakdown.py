@@ -155,21 +155,26 @@ rphaseb phasebsrc phaseb 10k
 """
 
 
-def settle_deck(head, netlist, state):
-    """A start-up transient of one state that writes every node at its end. It runs 200 us: with the
-    p-channel second stage the I_BE loop at ss_cold is still slewing at 100 us (0.2 V from V_BE)."""
-    return f"""* start-up of state {state}
+def settle_deck(head, netlist, state, held=None, length=200e-6):
+    """A transient of one state that writes every node at its end. From a supply ramp it runs
+    200 us: with the p-channel second stage the I_BE loop at ss_cold is still slewing at 100 us
+    (0.2 V from V_BE). With `held`, the .ic lines of a held operating point, the supply stands from
+    t = 0 and the run can be shorter."""
+    title = "settling" if held else "start-up"
+    supply = "vdd vdd 0 {vdd}" if held else "vdd vdd 0 pwl(0 0 20u {vdd})"
+    holds = f"{held}\n" if held else ""
+    return f"""* {title} of state {state}
 {head}
 {netlist}
-vdd vdd 0 pwl(0 0 20u {{vdd}})
+{supply}
 {neighbours(state)}
-.option trtol=1
+{holds}.option trtol=1
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 save all
-tran 100n 200u 198u 100n
+tran 100n {length:.9g} {length - 2e-6:.9g} 100n
 wrdata nodes.txt all
 .endc
 .end
