@@ -275,7 +275,7 @@ wall time).
 | planted faults (stability, logic, ratios) | 21 | 26 to 131 s | 29 min |
 
 The 200 CPU-minutes and 30 minutes are not met, and this stays in signoff/pending. Startup,
-mismatch, linearity and speed are four fifths of the work: readings of about two minutes each,
+mismatch, linearity and speed are seven tenths of the work: readings of about two minutes each,
 seven OUT edges a reading, and the start-up bench's 0.1 us steps, which the resistor model's stop
 keeps from growing.
 
