@@ -11,7 +11,7 @@ C {ipin.sym} -400 -340 0 0 {name=l4 lab=PB}
 C {opin.sym} -400 -320 0 0 {name=l5 lab=READY}
 T {PB SLEW SENSE} -20 -340 0 0 0.2 0.2 {}
 T {W stays low while PB rises faster than about 5 mV/us (I_PTAT/130 into 1.5 pF), so while} -20 -320 0 0 0.2 0.2 {}
-T {the I_BE loop slews or the supply ramps. MNV is slow enough to average out the swap kicks.} -20 -300 0 0 0.2 0.2 {}
+T {the I_BE loop slews or the supply ramps faster than that. MNV is slow enough to average out the swap kicks.} -20 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -80 0 0 {name=MPV l=100u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -50 0 1 {name=l6 lab=V}
 C {lab_pin.sym} -20 -80 0 0 {name=l7 lab=PG}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 1080 80 0 0 {name=l45 lab=WS}
 C {lab_pin.sym} 1120 110 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 1120 80 0 1 {name=l47 lab=VSS}
 T {SUPPLY SENSE} -20 280 0 0 0.2 0.2 {}
-T {Y falls once PB is 0.7 to 0.8 V above VSS, which needs a supply of about 2 V} -20 300 0 0 0.2 0.2 {}
+T {Y falls once PB is 0.7 to 0.8 V above VSS} -20 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 440 0 0 {name=MPY l=30u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l48 lab=Y}
 C {lab_pin.sym} -20 440 0 0 {name=l49 lab=PG}

@@ -265,6 +265,12 @@ Cases
      - The linearity bench prints span, its frequencies, total_change_pct and those figures
        at its seven temperatures, at every corner.
      - ``linearity`` bench at every corner.
+   * - T6
+     - minor
+     - On a 1 ms supply ramp the slope sense never fires, and OUT starts below 3.0 V, reading
+       degrees off.
+     - None in the circuit. The documents name the first true pair.
+     - ``startup`` ramps in 100 us.
 
 Results
 -------

@@ -86,13 +86,18 @@ circuit/reading.inc. After a change of SPEED, a reading must start no earlier th
 rising edge of OUT, because C_slow is held at VSS while it is disconnected and the first period
 after the change is stretched.
 
-OUT is held low after power-up, so that the first pair a timer captures is a true reading. The
-ready cell raises READY 20 to 35 us after the PB gate line has stopped rising and stands at least
-0.8 V above VSS, that is after the I_BE loop has finished slewing and the supply has stopped
-ramping. The OUT buffer then releases OUT at the first comparator edge that starts a high phase
-with READY up, never inside a phase. The comparator, the toggle flip-flop and the phase drivers
-run throughout the hold, and a change of SPEED does not hold OUT again. The first output edge is
-therefore a rising edge, and a pair can start at it.
+OUT is held low after power-up while the I_BE loop slews. The ready cell raises READY 20 to 35 us
+after the PB gate line has stopped rising faster than about 5 mV/us and stands at least 0.8 V
+above VSS. The OUT buffer then releases OUT at the first comparator edge that starts a high phase
+with READY up, never inside a phase, so the first output edge is a rising edge. The comparator,
+the toggle flip-flop and the phase drivers run throughout the hold, and a change of SPEED does not
+hold OUT again.
+
+PB follows the supply, so the hold does not wait for a slow supply ramp to end. On a ramp of
+1 ms from 0 V, for example, OUT is released while the supply is still ramping, even below 3.0 V,
+and the pairs read during the ramp are wrong by several degrees. The first true reading is the
+pair from the first rising edge of OUT after the supply has settled. On the 100 us ramp from 0 V
+of the startup bench, which gives the start-up figures below, that is the first edge of OUT.
 
 ## Results
 
@@ -119,7 +124,7 @@ the same commit. signoff/pending holds every row that is not met.
 | the same, 200 samples (review case R7) | within 1.5 °C | mean -0.037 °C, sigma 0.453 °C, -1.396 to +1.323 °C | `make mismatch` at 6238caf |
 | reading change, 3.0 to 3.6 V | within 0.3 °C | -0.087 to -0.002 °C | CI run, supply |
 | supply current at tt | at most 80 uA | 55.8 uA | CI run, transfer |
-| first edge after 3.0 V (a rising edge), fast / slow | at most 1 ms | 0.062 to 0.103 ms / 0.420 to 0.639 ms | CI run, startup |
+| first edge after 3.0 V on a 100 us ramp from 0 V (a rising edge), fast / slow | at most 1 ms | 0.062 to 0.103 ms / 0.420 to 0.639 ms | CI run, startup |
 | PTAT loop phase margin | at least 45° | 64.7 to 78.1° | CI run, stability |
 | I_BE loop phase margin | at least 45° | 67.0 to 75.4° | CI run, stability |
 | logic errors | 0 | 0 at every corner | CI run, logic |
@@ -127,16 +132,17 @@ the same commit. signoff/pending holds every row that is not met.
 | pair resolution, fast mode, rms (stretch) | at most 0.02 °C | 0.0319 °C (tt), 0.0328 °C (ss_cold), 0.0313 °C (ff_hot), an estimate from .noise | CI run, model |
 | pair after a 100 mV supply step with a 1 us edge, less a settled pair (project row) | within 0.3 °C | 0.016 °C (tt), 0.008 °C (ss_cold), 0.020 °C (ff_hot) | step runs and CI run, supply_step (the same figures) |
 
-The project's own rows hold the first pair after power-up within 0.05 °C of a settled pair
-(-0.00005 to 0.00012 °C fast, -0.00004 to 0.00069 °C slow), I1 and I2 flat to 0.1 % over INT =
-0.9 to 2.1 V (0.0021 to 0.0113 %), the charge into INT at 2 fC per edge (1.53 to 1.71 fC), the
-dump follower's margin at 45° (64.4 to 65.4°) and its offset at 10 mV (0.19 to 0.20 mV), and the
-pair from the second rising edge after SPEED falls in a low phase within 0.3 °C of a settled
-slow-mode pair (0.00003 °C at tt; the pair from the first edge reads about 50 °C high, hence the
-rule at the SPEED pin). These figures are from the CI run at 9212e55, on the first amplifiers;
-in the CI run at bd99317 the first pair after power-up lies -0.00022 to +0.00006 °C (fast) and
--0.00127 to +0.00013 °C (slow) from a settled pair at the six start-up points, and the pair after
-the SPEED change -0.00001 °C. doc/design_review.rst gives each case of the review and its run.
+The project's own rows hold the first pair after power-up (100 us ramp) within 0.05 °C of a
+settled pair (-0.00005 to 0.00012 °C fast, -0.00004 to 0.00069 °C slow), I1 and I2 flat to 0.1 %
+over INT = 0.9 to 2.1 V (0.0021 to 0.0113 %), the charge into INT at 2 fC per edge (1.53 to 1.71
+fC), the dump follower's margin at 45° (64.4 to 65.4°) and its offset at 10 mV (0.19 to 0.20 mV),
+and the pair from the second rising edge after SPEED falls in a low phase within 0.3 °C of a
+settled slow-mode pair (0.00003 °C at tt; the pair from the first edge reads about 50 °C high,
+hence the rule at the SPEED pin). These figures are from the CI run at 9212e55, on the first
+amplifiers; in the CI run at bd99317 the first pair after power-up lies -0.00022 to +0.00006 °C
+(fast) and -0.00127 to +0.00013 °C (slow) from a settled pair at the six start-up points, and the
+pair after the SPEED change -0.00001 °C. doc/design_review.rst gives each case of the review and
+its run.
 
 The linearity bench also prints the review's headroom and settling figures at its seven
 temperatures and every corner. At ss_cold and -40 °C the EIGHT and ONE lines sit at 0.74 V, and

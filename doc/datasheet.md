@@ -58,44 +58,38 @@ runs its corner's devices, passives and supply at its own temperatures.
 | ss_cold | slow | worst case | 3.0 V |
 | ff_hot | fast | best case | 3.6 V |
 
-The table below was made on the first amplifier cells, whose gate lines did not follow the
-supply; the plots come from the present cells (`make record` on the CI run at bd99317 and
-`make datasheet`, with the mismatch histogram from the 200 samples of `make mismatch` at 6238caf
-and the model's lines from runs/model_linearity.csv as each plot names). On the present cells
-the CI run gives a duty at 27 °C of 0.4358, a span of 0.4132 to 0.4195, a deviation from the
-best-fit line of 0.031 to 0.114 °C, a fast-mode frequency of 21.7 to 34.2 kHz and a slow-mode
-one of 2.81 to 4.39 kHz, slow less fast 0.069 to 0.202 °C, a reading change from 3.0 to 3.6 V of
--0.087 to -0.002 °C and a supply current at tt of 55.8 µA. A 100 mV supply step with a 1 µs
-edge moves the pair from the next rising edge by at most 0.020 °C (supply_step at the three
-corners), and the mismatch error over 200 samples has a mean of -0.037 °C and a sigma of
-0.453 °C.
+The plots are drawn by `make datasheet` from runs/, which `make record` filled from the CI run at
+bd99317, with the mismatch histogram from the 200 samples of `make mismatch` at 6238caf. Their
+model lines come from `make model_linearity` at 9dec40d, on the first amplifier cells, as each
+plot names. A 100 mV supply step with a 1 µs edge moves the pair from the next rising edge by at
+most 0.020 °C (supply_step at the three corners, CI run at bd99317).
 
 | parameter | condition | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| duty cycle | 27 °C | 0.4321 | 0.4359 | 0.4382 | | extracted front end, CI run at 9212e55 (transfer) |
-| duty span | 125 °C less -40 °C | 0.4133 | 0.4174 | 0.4200 | | extracted front end, CI run at 9212e55 (transfer) |
-| deviation from the best-fit line | seven temperatures, -40 to 125 °C | | 0.052 | 0.113 | °C | extracted front end, CI run at 9212e55 (linearity) |
-| deviation from the best-fit line | every 5 °C, -40 to 125 °C | | 0.071 | 0.142 | °C | model, make model_linearity at 9dec40d |
-| frequency, fast mode | -40 to 125 °C, typ at 27 °C | 21.7 | 30.2 | 34.1 | kHz | extracted front end, CI run at 9212e55 (speed) |
-| frequency, slow mode | -40 to 125 °C, typ at 27 °C | 2.80 | 3.89 | 4.38 | kHz | extracted front end, CI run at 9212e55 (speed) |
-| slow-mode less fast-mode reading | -40, 27 and 125 °C | 0.063 | | 0.165 | °C | extracted front end, CI run at 9212e55 (speed) |
-| reading change, 3.0 to 3.6 V | -40 and 125 °C | 0.007 | | 0.017 | °C | extracted front end, CI run at 9212e55 (supply) |
-| supply current | 3.3 V | | 46.0 | | µA | extracted front end, CI run at 9212e55 (transfer) |
-| supply current | -40 to 125 °C, each corner's supply | 35.9 | | 64.1 | µA | extracted front end, CI run at 9212e55 (model bench) |
+| duty cycle | 27 °C, tt | | 0.4358 | | | extracted front end, CI run (transfer) |
+| duty span | 125 °C less -40 °C | 0.4132 | 0.4173 | 0.4195 | | extracted front end, CI run (linearity) |
+| deviation from the best-fit line | seven temperatures, -40 to 125 °C | | 0.058 | 0.114 | °C | extracted front end, CI run (linearity) |
+| frequency, fast mode | -40, 27 and 125 °C, typ at 27 °C | 21.7 | 30.3 | 34.2 | kHz | extracted front end, CI run (speed) |
+| frequency, slow mode | -40, 27 and 125 °C, typ at 27 °C | 2.81 | 3.90 | 4.39 | kHz | extracted front end, CI run (speed) |
+| slow-mode less fast-mode reading | -40, 27 and 125 °C | 0.069 | | 0.202 | °C | extracted front end, CI run (speed) |
+| reading change, 3.0 to 3.6 V | -40 and 125 °C | -0.087 | | -0.002 | °C | extracted front end, CI run (supply) |
+| supply current | 3.3 V, tt | | 55.8 | | µA | extracted front end, CI run (transfer) |
+| supply current | -40, 0, 40, 85 and 125 °C, each corner's supply | 43.4 | | 77.9 | µA | extracted front end, CI run (model bench) |
 | reading error from mismatch, mean | tt, 200 samples | | -0.037 | | °C | extracted front end, make mismatch at 6238caf |
 | reading error from mismatch, mean ± 3σ | tt, 200 samples | -1.396 | | 1.323 | °C | extracted front end, make mismatch at 6238caf |
-| first edge of OUT after VDD reaches 3.0 V, fast mode | -40 and 125 °C | 0.062 | | 0.108 | ms | extracted front end, CI run at 9212e55 (startup) |
-| first edge of OUT after VDD reaches 3.0 V, slow mode | -40 and 125 °C | 0.274 | | 0.382 | ms | extracted front end, CI run at 9212e55 (startup) |
-| first pair less a settled pair, fast mode | -40 and 125 °C | -0.00005 | | 0.00012 | °C | extracted front end, CI run at 9212e55 (startup) |
-| first pair less a settled pair, slow mode | -40 and 125 °C | -0.00004 | | 0.00069 | °C | extracted front end, CI run at 9212e55 (startup) |
-| resolution of one pair, rms | fast mode, 27 °C | 0.031 | 0.032 | 0.033 | °C | model, an estimate from .noise on the front end's schematic, CI run at 9212e55 (model bench) |
-| model less transistor reading | fast mode, -40, 0, 40, 85 and 125 °C | -0.067 | | -0.011 | °C | model and extracted front end, CI run at 9212e55 (model bench) |
+| first edge of OUT after VDD reaches 3.0 V, fast mode | -40 and 125 °C, 100 µs ramp from 0 V | 0.062 | | 0.103 | ms | extracted front end, CI run (startup) |
+| first edge of OUT after VDD reaches 3.0 V, slow mode | -40 and 125 °C, 100 µs ramp from 0 V | 0.420 | | 0.639 | ms | extracted front end, CI run (startup) |
+| first pair less a settled pair, fast mode | -40 and 125 °C, 100 µs ramp from 0 V | -0.00022 | | 0.00006 | °C | extracted front end, CI run (startup) |
+| first pair less a settled pair, slow mode | -40 and 125 °C, 100 µs ramp from 0 V | -0.00127 | | 0.00013 | °C | extracted front end, CI run (startup) |
+| resolution of one pair, rms | fast mode, 27 °C | 0.031 | 0.032 | 0.033 | °C | model, an estimate from .noise with the extracted front end, CI run (model bench) |
+| model less transistor reading | fast mode, -40, 0, 40, 85 and 125 °C | -0.071 | | -0.012 | °C | model and extracted front end, CI run (model bench) |
 
 "Extracted front end" means a transistor-level simulation with the front end as drawn and
 extracted (capacitance only), and every other block as a schematic with the estimated wire loads
-of circuit/wires.spice. "CI run" is `bash .ci/run` on a clean clone at commit 9212e55, with the
+of circuit/wires.spice. "CI run" is `bash .ci/run` on a clean clone at commit bd99317, with the
 bench named in parentheses. The mismatch figures come from the 200 samples of `make mismatch`,
-and the CI run's own 30 samples give mean -0.023 °C and σ 0.375 °C. The reading is not trimmed.
+whose sigma is 0.453 °C, and the CI run's own 30 samples give a mean of +0.111 °C and a sigma of
+0.433 °C. The reading is not trimmed.
 
 ![duty cycle and deviation from the best-fit line](duty.png)
 
@@ -142,9 +136,15 @@ does not fall with N.
 
 ## Power-up and change of SPEED
 
-OUT is held low after power-up until both loops have settled and the supply has stopped ramping.
-OUT is then released at the start of a high phase, so the first edge is a rising edge and a pair
-can start at it. A change of SPEED does not hold OUT again.
+OUT is held low after power-up while the I_BE loop slews, until the PB gate line has stopped
+rising faster than about 5 mV/µs. OUT is then released at the start of a high phase, so the first
+edge is a rising edge. A change of SPEED does not hold OUT again.
+
+The first true reading is the pair from the first rising edge of OUT after the supply has
+settled. The start-up figures in the table come from a supply ramp of 100 µs from 0 V, on which
+that is the first edge of OUT. PB follows the supply, so on a slower ramp (1 ms from 0 V, for
+example) OUT is released while the supply is still ramping, even below 3.0 V, and the pairs read
+during the ramp are wrong by several degrees.
 
 After a change of SPEED, a reading must start no earlier than the second rising edge of OUT.
 The slow-mode capacitor is held at VSS while it is disconnected, so the first period after the
