@@ -35,7 +35,7 @@ Each entry gives what failed, its cause and the fix. The runs named are schemati
 - **Double edge at ff_hot.** Switch charge kicked the reference past IN by about 40 mV and the second stage stalled mid-rail. Fix: 200 fF on the reference node.
 - **A latch settled in the wrong state across one long time step.** With the default chgtol, ngspice took one 4 ns step across the whole comparator-to-toggle chain. Fix: chgtol=1e-15 in every run, 30 fF hold capacitors and weak keepers in the toggle.
 - **"Timestep too small" at the comparator decision.** A Schmitt stage after the first stage switched so fast that every retried step failed. Fix: the Schmitt stage was removed; hysteresis comes only from the switched reference taps.
-- **A ratio sense released OUT while the supply was still ramping.** The first loop sense compared a copy of I_BE with eight times a copy of I_PTAT and latched READY at the end of its delay. At 125 °C I_BE is only 2.2 times I_PTAT, and the PB line falls behind a 100 us supply ramp by up to 0.34 V without reaching that ratio, so READY rose 50 us into the ramp at 1.65 V and the first pair after the supply reached 3.0 V read 37 °C low (startup, tt, 125 °C). A PB level sense, added next, moved READY only to 2.2 V (68 us). Fix: the ready cell senses the slope of PB instead, through 1.5 pF into a diode that is biased at I_PTAT/130, so the settling delay starts only when PB has stopped rising faster than about 5 mV/us, whatever the temperature. The PB level sense stays, and holds READY low only until PB is 0.7 to 0.8 V above VSS. PB follows the supply, so neither sense holds OUT through a supply ramp slower than 100 us (1 ms from 0 V, for example), and OUT is then released while the supply is still ramping, even below 3.0 V.
+- **A ratio sense released OUT while the supply was still ramping.** The first loop sense compared a copy of I_BE with eight times a copy of I_PTAT and latched READY at the end of its delay. At 125 °C I_BE is only 2.2 times I_PTAT, and the PB line falls behind a 100 us supply ramp by up to 0.34 V without reaching that ratio, so READY rose 50 us into the ramp at 1.65 V and the first pair after the supply reached 3.0 V read 37 °C low (startup, tt, 125 °C). A PB level sense, added next, moved READY only to 2.2 V (68 us). Fix: the ready cell senses the slope of PB instead, through 1.5 pF into a diode that is biased at I_PTAT/130, so the settling delay starts only when PB has stopped rising faster than about 5 mV/us, whatever the temperature. The PB level sense stays, and holds READY low only until PB is 0.7 to 0.8 V above VSS.
 - **The threshold ladder lagged a supply step by about 1 us.** Each of the 21 rppd units had nine bends (260 kohm, 5.5 Mohm in all), and the ladder's capacitance to the substrate and the 200 fF on REF gave its taps a time constant near 1 us. After a step up whose edge ended 0.2 us before a rising edge of OUT, the lower threshold was still 25 mV short of its new level when the comparator fired, so the judged pair started 25 mV low and its first high phase ran 0.45 us long, 1.5 °C in all (supply_step at tt, on the turned-over amplifier). Fix: one bend a unit (51 kohm, 1.1 Mohm in all, 2.4 uA more supply current) and the 200 fF on REF split into 100 fF to each rail. The taps now come within 0.3 mV of their new level 0.2 us after a 1 us edge.
 
 ## Whole circuit
